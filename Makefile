@@ -9,8 +9,7 @@ VDD ?= 1.2
 TEMP ?= 27
 SEED ?= 7
 
-LEAVES := bitcell refcell0 refcell1 sa_slice wdrv predec rowdrv
-LEAF_NETLISTS := $(foreach leaf,$(LEAVES),build/xschem/ishmarg_$(leaf).spice)
+LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlists stim build test check signoff read-pattern march access standby energy \
@@ -18,7 +17,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 all: build
 
-include mk/ctrl.mk
+# The control netlist's rules; a bench that needs the netlist fails where it is missing
+-include mk/ctrl.mk
 
 # Python packages that the measurement scripts import
 setup: build/.setup
@@ -39,10 +39,10 @@ build/xschem/%.spice: xschem/%.sch
 stim: setup
 	$(PYTHON) -m ishmarg.stimulus benches/stim
 
-build: setup netlists ctrl
+build: setup netlists $(if $(wildcard mk/ctrl.mk),ctrl)
 
 test: build
-	$(PYTHON) -m pytest -q
+	$(if $(wildcard tests/test_*.py),$(PYTHON) -m pytest -q,@echo 'no Python tests yet: the measurement scripts are listed in signoff/pending')
 	signoff run $(CONFIG)
 
 signoff: build

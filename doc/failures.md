@@ -1,0 +1,3 @@
+# Design failures
+
+No bench has run on the macro yet, so no design failure has been met.
