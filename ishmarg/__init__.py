@@ -1,0 +1,1 @@
+"""ishmarg bench helpers"""

@@ -22,7 +22,7 @@ ishmarg is a 16-word by 16-bit synchronous single-port SRAM macro for the always
 
 ## Status
 
-The macro is not complete yet. The leaf schematics of the bitcell, the two replica cells, the write driver and the row decoder, and the SPICE assemblies of the array, replica column, row decoder, column and macro are in place. The sense slice and the synthesised control netlist are not finished, so no macro bench has run and no figure has been measured. Every row of the specification therefore stands in `signoff/pending`, and the table below has no figures yet.
+The macro is not complete yet. The bench stimulus generator and the read-back checker (`ishmarg.stimulus`, `ishmarg.patterns`) have their pytest tests. The leaf schematics of the bitcell, the two replica cells, the write driver and the row decoder, and the SPICE assemblies of the array, replica column, row decoder, column and macro are in place. The sense slice and the synthesised control netlist are not finished, so no macro bench has run and no figure has been measured. Every row of the specification therefore stands in `signoff/pending`, and the table below has no figures yet.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
