@@ -17,8 +17,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 all: build
 
-# The control netlist's rules; a bench that needs the netlist fails where it is missing
--include mk/ctrl.mk
+include mk/ctrl.mk
 
 # Python packages that the measurement scripts import
 setup: build/.setup
@@ -39,7 +38,7 @@ build/xschem/%.spice: xschem/%.sch
 stim: setup
 	$(PYTHON) -m ishmarg.stimulus benches/stim
 
-build: setup netlists $(if $(wildcard mk/ctrl.mk),ctrl)
+build: setup netlists ctrl
 
 test: build
 	$(if $(wildcard tests/test_*.py),$(PYTHON) -m pytest -q,@echo 'no Python tests yet: the measurement scripts are listed in signoff/pending')

@@ -49,12 +49,12 @@ cwd15 WD15 0 1f
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
-.save v(clk) v(xcol.xsa.se) v(xcol.xsa.inp) v(xcol.xsa.inn) v(q)
-.tran 20p {tstop}
+.save v(vdd) v(clk) v(xcol.xsa.se) v(xcol.xsa.inp) v(xcol.xsa.inn) v(q)
+.tran 0.2n {tstop}
 
 .control
 run
-let half = v(vdd)[0]/2
+let half = vecmax(v(vdd))/2
 
 * reads 1, 0, 1, 0; the last two at the third and fourth SE
 meas tran tse1 when v(xcol.xsa.se)=$&half rise=3

@@ -11,7 +11,9 @@ ishmarg standby current
 .option klu
 
 * supply, macro and Q loads
-vdd VDD 0 {vdd}
+* The supply ramps from 0 V and the transient starts without an operating
+* point, because the whole macro's operating point does not converge.
+vdd VDD 0 PWL(0 0 2n {vdd})
 xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 ishmarg_macro
 cq0 Q0 0 20f
@@ -31,8 +33,8 @@ cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
 
-.save i(vdd)
-.tran 20p {tstop}
+.save i(vdd) v(vdd)
+.tran 0.2n {tstop} uic
 
 .control
 run

@@ -1,0 +1,19 @@
+# Control logic netlist
+
+CTRL_BUILD := build/ctrl
+CTRL_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: ctrl
+ctrl: $(CTRL_BUILD)/ishmarg_ctrl.spice
+
+# Map the RTL to kit cells
+# Yosys scripts do not expand environment variables, so PDK_ROOT is
+# substituted into a copy of the script first.
+$(CTRL_BUILD)/ishmarg_ctrl.v: rtl/ishmarg_ctrl.sv synth/ishmarg_ctrl.ys $(CTRL_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	@mkdir -p $(CTRL_BUILD)
+	sed 's|\$$PDK_ROOT|$(PDK_ROOT)|g' synth/ishmarg_ctrl.ys > $(CTRL_BUILD)/ishmarg_ctrl.ys
+	yosys -q -l $(CTRL_BUILD)/yosys.log -s $(CTRL_BUILD)/ishmarg_ctrl.ys
+
+# Write the subcircuit
+$(CTRL_BUILD)/ishmarg_ctrl.spice: $(CTRL_BUILD)/ishmarg_ctrl.v synth/write_spice.py $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
+	python3 synth/write_spice.py $< $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice $@

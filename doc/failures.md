@@ -1,3 +1,9 @@
 # Design failures
 
-No bench has run on the macro yet, so no design failure has been met.
+## Macro operating point does not converge
+
+The first macro transient (the access stimulus at tt, with a stand-in slice that held only the RBL precharge) stopped before time zero. ngspice could not find the operating point through gmin and source stepping, because 256 bistable cells and the latches of the control logic have no unique DC solution. The macro benches now ramp VDD from 0 V over 2 ns and start the transient with `uic`, while RST_N holds the control logic in reset. The same run then wrote 0, 1 and 0 to row 15 and read them back on RBL15.
+
+## Macro transient far too slow
+
+That run took 7 minutes of CPU for 90 ns. A print step of 20 ps in `.tran` also caps ngspice's internal step at 20 ps, so every cycle took at least 500 steps. The macro benches now use a 0.2 ns print step and let the step control refine the edges.
