@@ -7,3 +7,5 @@ The first macro transient (the access stimulus at tt, with a stand-in slice that
 ## Macro transient far too slow
 
 That run took 7 minutes of CPU for 90 ns. A print step of 20 ps in `.tran` also caps ngspice's internal step at 20 ps, so every cycle took at least 500 steps. The macro benches now use a 0.2 ns print step and let the step control refine the edges.
+
+With the 0.2 ns print step the same run still took 5 minutes of CPU for nine cycles, which would put the march bench near 50 minutes. The macro benches now set reltol to 1e-3 against the project's 1e-4. The run took 2 minutes 15 seconds, and the cell nodes and RBL15 ended each cycle within 2 mV of the 1e-4 run.
