@@ -22,10 +22,24 @@ module ishmarg_ctrl (
     logic read_access;
     logic write_access;
     logic write_clock;
+    logic latch_open;
 
-    // Hold the request through the high phase
+    // Reopen the input latches only once both enables are low
+    // CLK low alone is not enough: with the macro's load on the enables,
+    // RA moved before WLE_RD fell, so a word line of the next address could
+    // pulse. The gate is a kept kit cell on the enable nets themselves so
+    // that synthesis cannot reduce it to CLK.
+    (* keep, dont_touch = "true" *)
+    sg13g2_nor3_1 latch_gate (
+        .A (CLK),
+        .B (WLE_RD),
+        .C (WLE_WR),
+        .Y (latch_open)
+    );
+
+    // Hold the request through the access
     always_latch begin
-        if (!CLK) begin
+        if (latch_open) begin
             request <= CE & RST_N;
             write   <= WE;
             RA      <= A;
@@ -33,17 +47,30 @@ module ishmarg_ctrl (
     end
 
     // Clear the request in reset
-    // The latch also loads a cleared request, so releasing RST_N in the
-    // high phase cannot start an access partway through it.
+    // RA has no reset, so a reset in the high phase drops the enables
+    // first and leaves the address alone; only the word being written can
+    // be lost.
     assign enable = request & RST_N;
 
     assign read_access  = enable & ~write;
     assign write_access = enable & write;
 
-    // Gate enables and precharge with CLK
-    assign WLE_RD = CLK & read_access;
-    assign WLE_WR = CLK & write_access;
-    assign PRE_N  = CLK & enable;
+    // Gate enables with CLK
+    (* keep, dont_touch = "true" *)
+    sg13g2_and2_2 read_enable_gate (
+        .A (CLK),
+        .B (read_access),
+        .X (WLE_RD)
+    );
+
+    (* keep, dont_touch = "true" *)
+    sg13g2_and2_2 write_enable_gate (
+        .A (CLK),
+        .B (write_access),
+        .X (WLE_WR)
+    );
+
+    assign PRE_N = CLK & enable;
 
     // Retime the read flag
     always_ff @(posedge CLK or negedge RST_N) begin
