@@ -34,19 +34,99 @@ cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
 
-.save v(clk) v(q15) v(vdd)
+.save v(clk) v(q15) v(vdd) v(xdut.xsa15.se) v(xdut.xsa15.outp) v(xdut.xsa15.outn)
 .tran 0.2n {tstop} uic
 
 .control
 run
 let half = vecmax(v(vdd))/2
-* read of 1 in cycle 4 after a 0, read of 0 in cycle 6 after a 1
-meas tran tcq_rise trig v(clk) val=$&half td=49n rise=1 targ v(q15) val=$&half td=49n rise=1
-meas tran tcq_fall trig v(clk) val=$&half td=69n rise=1 targ v(q15) val=$&half td=69n fall=1
-let tcq_ns = 1e9*tcq_rise
-if tcq_fall > tcq_rise
-  let tcq_ns = 1e9*tcq_fall
+let outp = v(xdut.xsa15.outp)
+let outn = v(xdut.xsa15.outn)
+let first_out = (outp + outn - abs(outp - outn))/2
+let failed = 0
+let tcq = 0
+let clk_se = 0
+let regeneration = 0
+
+* Read a 1 at the rising edge at 50 ns, after a read of 0
+* Every event must land before the next rising edge at 60 ns, or the read failed.
+let t_rise = -1
+let t_fall = -1
+let t_q = -1
+let t_se = -1
+let t_out = -1
+meas tran t_rise when v(clk)=$&half rise=1 td=49n
+meas tran t_fall when v(clk)=$&half fall=1 td=49n
+meas tran t_q when v(q15)=$&half rise=1 td=49n
+meas tran t_se when v(xdut.xsa15.se)=$&half rise=1 td=49n
+meas tran t_out when first_out=$&half fall=1 td=49n
+if (t_rise < 49n) | (t_rise > 51n) | (t_fall < t_rise) | (t_fall > 60n)
+  echo "access: no clock edges found for the read of 1 at 50 ns"
+  let failed = failed + 1
 end
+if (t_q < t_rise) | (t_q > 60n)
+  echo "access: Q15 did not rise before 60 ns in the read of 1 at 50 ns"
+  let failed = failed + 1
+end
+if (t_se < t_fall) | (t_se > 60n)
+  echo "access: SE of slice 15 did not rise between CLK falling and 60 ns in the read of 1"
+  let failed = failed + 1
+end
+if (t_out < t_se) | (t_out > 60n)
+  echo "access: no StrongARM output of slice 15 fell before 60 ns in the read of 1"
+  let failed = failed + 1
+end
+let tcq = t_q - t_rise
+let clk_se = t_se - t_fall
+let regeneration = t_out - t_se
+
+* Read a 0 at the rising edge at 70 ns, after a read of 1
+let t_rise = -1
+let t_fall = -1
+let t_q = -1
+let t_se = -1
+let t_out = -1
+meas tran t_rise when v(clk)=$&half rise=1 td=69n
+meas tran t_fall when v(clk)=$&half fall=1 td=69n
+meas tran t_q when v(q15)=$&half fall=1 td=69n
+meas tran t_se when v(xdut.xsa15.se)=$&half rise=1 td=69n
+meas tran t_out when first_out=$&half fall=1 td=69n
+if (t_rise < 69n) | (t_rise > 71n) | (t_fall < t_rise) | (t_fall > 80n)
+  echo "access: no clock edges found for the read of 0 at 70 ns"
+  let failed = failed + 1
+end
+if (t_q < t_rise) | (t_q > 80n)
+  echo "access: Q15 did not fall before 80 ns in the read of 0 at 70 ns"
+  let failed = failed + 1
+end
+if (t_se < t_fall) | (t_se > 80n)
+  echo "access: SE of slice 15 did not rise between CLK falling and 80 ns in the read of 0"
+  let failed = failed + 1
+end
+if (t_out < t_se) | (t_out > 80n)
+  echo "access: no StrongARM output of slice 15 fell before 80 ns in the read of 0"
+  let failed = failed + 1
+end
+if t_q - t_rise > tcq
+  let tcq = t_q - t_rise
+end
+if t_se - t_fall > clk_se
+  let clk_se = t_se - t_fall
+end
+if t_out - t_se > regeneration
+  let regeneration = t_out - t_se
+end
+
+* Print the slower read
+if failed > 0
+  echo "access: $&failed measurements found no event in their cycle"
+  quit 1
+end
+let tcq_ns = 1e9*tcq
+let clk_se_ns = 1e9*clk_se
+let regeneration_ns = 1e9*regeneration
 echo "tcq_ns = $&tcq_ns"
+echo "clk_se_ns = $&clk_se_ns"
+echo "regeneration_ns = $&regeneration_ns"
 .endc
 .end

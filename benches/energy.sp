@@ -34,14 +34,50 @@ cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
 
-.save i(vdd) v(vdd)
+.save i(vdd) v(vdd) v(clk) v(xdut.rbl15) v(xdut.vref) v(xdut.xsa15.se)
 .tran 0.2n {tstop} uic
 
 .control
 run
-* twelve reads, cycles 5 to 16, A and D toggling
-meas tran charge integ i(vdd) from=60n to=180n
-let read_pj = -1e12*charge*vecmax(v(vdd))/12
+let supply = vecmax(v(vdd))
+let half = supply/2
+
+* Integrate over six whole read cycles, the rising edges at 60 ns to 120 ns
+* The two reads before them are left out, because they follow the writes.
+let t_start = -1
+let t_stop = -1
+let charge = 1
+meas tran t_start when v(clk)=$&half rise=1 td=59n
+meas tran t_stop when v(clk)=$&half rise=1 td=119n
+if (t_start < 59n) | (t_start > 61n) | (t_stop < 119n) | (t_stop > 121n)
+  echo "energy: no rising edges at 60 ns and 120 ns to bound the read cycles"
+  quit 1
+end
+meas tran charge integ i(vdd) from=$&t_start to=$&t_stop
+if charge >= 0
+  echo "energy: no supply charge was measured over the read cycles"
+  quit 1
+end
+
+* Take the swings in the read of 0000 at 110 ns, which follows a read of FFFF
+let t_rise = -1
+let t_se = -1
+meas tran t_rise when v(clk)=$&half rise=1 td=109n
+meas tran t_se when v(xdut.xsa15.se)=$&half rise=1 td=109n
+if (t_rise < 109n) | (t_rise > 111n) | (t_se < t_rise) | (t_se > 120n)
+  echo "energy: SE of slice 15 did not rise before 120 ns in the read of 0000"
+  quit 1
+end
+meas tran rbl_precharged find v(xdut.rbl15) at=$&t_rise
+meas tran rbl_sensed find v(xdut.rbl15) at=$&t_se
+meas tran vref_precharged find v(xdut.vref) at=$&t_rise
+meas tran vref_sensed find v(xdut.vref) at=$&t_se
+
+let read_pj = -1e12*charge*supply/6
+let rbl_swing_mv = 1e3*(rbl_precharged - rbl_sensed)
+let vref_swing_mv = 1e3*(vref_precharged - vref_sensed)
 echo "read_pj = $&read_pj"
+echo "rbl_swing_mv = $&rbl_swing_mv"
+echo "vref_swing_mv = $&vref_swing_mv"
 .endc
 .end

@@ -34,17 +34,59 @@ cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
 
-.save i(vdd) v(vdd)
-.tran 0.2n {tstop} uic
+.save i(vdd) v(vdd) v(clk)
+* A 2 ns largest step keeps the long quiet holds cheap. The clock edges and
+* the read still get short steps from the error control.
+.tran 0.2n {tstop} 0 2n uic
 
 .control
 run
-* CLK stopped low from 60 ns and high from 100 ns; the last 20 ns of each
-meas tran ilow avg i(vdd) from=80n to=100n
-meas tran ihigh avg i(vdd) from=120n to=140n
-let idd_na = -1e9*ilow
-if ihigh < ilow
-  let idd_na = -1e9*ihigh
+let half = vecmax(v(vdd))/2
+
+* Check the clock stops
+* CLK falls at 55 ns and stays low to 660 ns, then stays high to the end.
+let t_stop_low = -1
+let t_stop_high = -1
+meas tran t_stop_low when v(clk)=$&half fall=1 td=54n
+meas tran t_stop_high when v(clk)=$&half rise=1 td=56n
+if (t_stop_low < 54n) | (t_stop_low > 56n) | (t_stop_high < 659n) | (t_stop_high > 661n)
+  echo "standby: CLK does not stop low at 55 ns and high at 660 ns"
+  quit 1
+end
+
+* Average each state over the last 40 ns of its hold, in two halves
+* The current decays with a time constant of about 200 ns after the clock
+* stops (tt standby run with 600 ns holds). The halves must agree within 1%,
+* which leaves the figure at most about 10% high.
+let low_early = 1
+let low_late = 1
+let high_early = 1
+let high_late = 1
+meas tran low_early avg i(vdd) from=620n to=640n
+meas tran low_late avg i(vdd) from=640n to=660n
+meas tran high_early avg i(vdd) from=1220n to=1240n
+meas tran high_late avg i(vdd) from=1240n to=1260n
+if (low_early >= 0) | (low_late >= 0) | (high_early >= 0) | (high_late >= 0)
+  echo "standby: a window found no supply current"
+  quit 1
+end
+let idd_low_na = -1e9*(low_early + low_late)/2
+let idd_high_na = -1e9*(high_early + high_late)/2
+echo "idd_low_na = $&idd_low_na"
+echo "idd_high_na = $&idd_high_na"
+let low_drift_pct = 100*abs(low_late - low_early)/abs(low_late)
+let high_drift_pct = 100*abs(high_late - high_early)/abs(high_late)
+echo "low_drift_pct = $&low_drift_pct"
+echo "high_drift_pct = $&high_drift_pct"
+if (low_drift_pct > 1) | (high_drift_pct > 1)
+  echo "standby: current still settling at the end of a hold"
+  quit 1
+end
+
+* Print the larger state
+let idd_na = idd_low_na
+if idd_high_na > idd_low_na
+  let idd_na = idd_high_na
 end
 echo "idd_na = $&idd_na"
 .endc

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ishmarg import patterns
+from ishmarg import patterns, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -259,7 +259,7 @@ def test_module_entry_point():
 # Generated benches against ideal outputs
 
 
-@pytest.mark.parametrize("name", ["patterns", "march", "access", "energy", "standby"])
+@pytest.mark.parametrize("name", ["patterns", "march", "access", "energy", "standby", "reset_write"])
 def test_generated_expectations_check_clean(tmp_path, name):
     reads = patterns.read_expect(STIM / f"{name}.expect")
     rises_ns = [time * 1e9 - 9.5 for time, _, _ in reads]
@@ -275,6 +275,30 @@ def test_generated_expectations_check_clean(tmp_path, name):
     columns = q_columns(times, words, 1.2, rises_ns=rises_ns, settle_ns=5.0)
     waves = write_waves(tmp_path / "damaged.waves", times, columns)
     assert error_count(waves, STIM / f"{name}.expect", 1.2) == 16
+
+
+def reset_write_waves(tmp_path, stray_rows=()):
+    """Ideal Q for the reset_write reads, with the cut write's word showing in stray_rows."""
+    reads = patterns.read_expect(STIM / "reset_write.expect")
+    rises_ns = [time * 1e9 - 9.5 for time, _, _ in reads]
+    words = [stimulus.RESET_WORD if address in stray_rows else word for _, address, word in reads]
+    times = np.linspace(0, (rises_ns[-1] + 10) * 1e-9, int((rises_ns[-1] + 10) * 10) + 1)
+    columns = q_columns(times, words, 1.2, rises_ns=rises_ns, settle_ns=6.0)
+    return write_waves(tmp_path / "reset_write.waves", times, columns)
+
+
+def test_reset_write_skips_the_cut_row(tmp_path):
+    reads = patterns.read_expect(STIM / "reset_write.expect")
+    assert 5 not in [address for _, address, _ in reads]
+    assert len(reads) == 15
+    assert error_count(reset_write_waves(tmp_path), STIM / "reset_write.expect", 1.2) == 0
+
+
+@pytest.mark.parametrize("rows", [(4,), (6,), (0, 15)])
+def test_reset_write_catches_a_stray_write(tmp_path, rows):
+    # The cut write differs from every preset word in 8 bits
+    waves = reset_write_waves(tmp_path, stray_rows=rows)
+    assert error_count(waves, STIM / "reset_write.expect", 1.2) == 8 * len(rows)
 
 
 # Inputs that cannot be checked

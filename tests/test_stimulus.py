@@ -13,7 +13,10 @@ from ishmarg import stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 STIM = ROOT / "benches" / "stim"
-BENCHES = ["patterns", "march", "access", "energy", "standby", "read_margin"]
+CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = ["patterns", "march", "access", "energy", "standby", "read_margin", "reset_write"]
+LEAD_BENCHES = ["march", "access", "energy", "standby", "read_margin"]
+HOLD_BENCHES = ["patterns", "reset_write"]
 PINS = ["CLK", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(16)] + ["RST_N"]
 
 # Hand-made expectations, in picoseconds
@@ -21,11 +24,15 @@ PARAMETERS = {
     "patterns": (670_000, 66),
     "march": (990_000, 98),
     "access": (90_000, 8),
-    "energy": (210_000, 20),
-    "standby": (140_000, 7),
+    "energy": (130_000, 12),
+    "standby": (1_260_000, 7),
     "read_margin": (70_000, 6),
+    "reset_write": (180_000, 17),
 }
-READ_COUNTS = {"patterns": 32, "march": 48, "access": 3, "energy": 16, "standby": 1}
+READ_COUNTS = {"patterns": 32, "march": 48, "access": 3, "energy": 8, "standby": 1, "reset_write": 15}
+
+# Preset of reset_write worked out by hand: word r is r times 1111h, xor C3A5h
+PRESET = {0: 0xC3A5, 1: 0xD2B4, 5: 0x96F0, 10: 0x690F, 15: 0x3C5A}
 
 
 def to_ps(token):
@@ -37,8 +44,8 @@ def to_ps(token):
     return int(value)
 
 
-def parse_include(text):
-    """Return ({pin: [(time_ps, level)]}, {param: text}, {pin: resistor line})."""
+def parse_include(text, presets=None):
+    """Return ({pin: [(time_ps, level)]}, {param: text}, {pin: resistor line}); .ic lines go to presets."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+"):
@@ -53,6 +60,10 @@ def parse_include(text):
         if line.startswith(".param"):
             name, value = line.split()[1].split("=")
             parameters[name] = value
+            continue
+        if line.startswith(".ic "):
+            assert presets is not None, f"unexpected .ic line {line!r}"
+            presets.append(line)
             continue
         source = re.fullmatch(r"V(\w+) (\w+)_src 0 PWL\((.*)\)", line)
         if source:
@@ -72,7 +83,29 @@ def parse_include(text):
 
 
 def load(name):
-    return parse_include((STIM / f"{name}.inc").read_text())
+    presets = []
+    parsed = parse_include((STIM / f"{name}.inc").read_text(), presets)
+    assert bool(presets) == (name == "reset_write"), f"{name} has {len(presets)} .ic lines"
+    return parsed
+
+
+def load_preset(name):
+    """Return {row: word} from the .ic lines of an include, checking that q and qb are opposite."""
+    lines = []
+    parse_include((STIM / f"{name}.inc").read_text(), lines)
+    cells = {}
+    for line in lines:
+        match = re.fullmatch(
+            r"\.ic v\(xdut\.xarr\.xr(\d+)\.xc(\d+)\.q\)=(0|\{vdd\}) v\(xdut\.xarr\.xr\1\.xc\2\.qb\)=(0|\{vdd\})", line
+        )
+        assert match, f"unexpected .ic line {line!r}"
+        row, column, q, qb = match.groups()
+        assert q != qb, f"cell {row},{column} has q and qb at the same level"
+        assert (int(row), int(column)) not in cells
+        cells[int(row), int(column)] = 1 if q == "{vdd}" else 0
+    rows = sorted({row for row, _ in cells})
+    assert all((row, column) in cells for row in rows for column in range(16))
+    return {row: sum(cells[row, column] << column for column in range(16)) for row in rows}
 
 
 def edges(corners):
@@ -171,7 +204,7 @@ def test_clock_and_reset_timing():
     assert sources["RST_N"] == [(0, 0), (4_000, 0), (4_100, 1)]
 
 
-@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("name", LEAD_BENCHES)
 def test_inputs_lead_the_rising_edge_by_2500ps(name):
     sources, _, _ = load(name)
     starts = set(rises(sources))
@@ -180,6 +213,51 @@ def test_inputs_lead_the_rising_edge_by_2500ps(name):
             continue
         for start, _ in edges(sources[pin]):
             assert start + 2_500 in starts, f"{name} {pin} edge at {start} ps"
+
+
+@pytest.mark.parametrize("name", HOLD_BENCHES)
+def test_inputs_follow_the_previous_rising_edge_by_400ps(name):
+    sources, _, _ = load(name)
+    starts = rises(sources)
+    moved = 0
+    for pin in PINS:
+        if pin in ("CLK", "RST_N"):
+            continue
+        for start, _ in edges(sources[pin]):
+            assert start - 400 in starts[:-1], f"{name} {pin} edge at {start} ps"
+            moved += 1
+    print(f"{name}: {moved} input edges, each 400 ps after a rising edge")
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_inputs_respect_setup_and_hold(name):
+    # Setup 1.0 ns and hold 0.3 ns, taken between the 50% points of 100 ps ramps
+    sources, _, _ = load(name)
+    starts = rises(sources)
+    for pin in PINS:
+        if pin in ("CLK", "RST_N"):
+            continue
+        for start, _ in edges(sources[pin]):
+            for rise in starts:
+                assert not rise - 1_000 < start <= rise + 300, f"{name} {pin} edge at {start} ps, clock at {rise} ps"
+
+
+def test_patterns_input_edges():
+    sources, _, _ = load("patterns")
+    assert edges(sources["WE"]) == [(10_400, 1), (170_400, 0), (330_400, 1), (490_400, 0)]
+    assert edges(sources["CE"]) == [(10_400, 1), (650_400, 0)]
+    assert edges(sources["A0"])[:3] == [(20_400, 1), (30_400, 0), (40_400, 1)]
+    assert edges(sources["D0"])[:2] == [(10_400, 1), (20_400, 0)]
+
+
+def test_patterns_next_access_is_on_the_pins_at_the_falling_edge():
+    sources, _, _ = load("patterns")
+    # The last write of the checkerboard falls at 175 ns, with the read of row 0 already applied
+    assert level_at(sources["CLK"], 175_500) == 0
+    assert level_at(sources["WE"], 175_000) == 0
+    assert word_at(sources, "A", 4, 175_000) == 0
+    assert level_at(sources["WE"], 170_000) == 1
+    assert word_at(sources, "A", 4, 170_000) == 15
 
 
 def test_patterns_cycle_inputs():
@@ -224,7 +302,8 @@ def test_data_toggles_during_reads(name):
 def test_energy_address_alternates():
     sources, _, _ = load("energy")
     addresses = [word_at(sources, "A", 4, time) for time in rises(sources)]
-    assert addresses[3:19] == [5, 10] * 8
+    assert addresses[3:11] == [5, 10] * 4
+    assert all(a ^ b == 0xF for a, b in zip(addresses[3:10], addresses[4:11]))
 
 
 def test_patterns_expectations():
@@ -264,13 +343,15 @@ def test_short_expectations():
     assert read_expect("access") == [(39_500, 15, 0x0000), (59_500, 15, 0xFFFF), (79_500, 15, 0x0000)]
     assert read_expect("standby") == [(49_500, 0, 0x5555)]
     energy = read_expect("energy")
-    assert [(address, word) for _, address, word in energy] == [(5, 0x5555), (10, 0xAAAA)] * 8
+    assert [(address, word) for _, address, word in energy] == [(5, 0xFFFF), (10, 0x0000)] * 4
+    assert energy[0][0] == 49_500
 
 
 def test_standby_holds_clock_low_then_high():
     sources, _, _ = load("standby")
     clock = edges(sources["CLK"])
-    assert clock[-3:] == [(50_000, 1), (55_000, 0), (100_000, 1)]
+    assert clock[-3:] == [(50_000, 1), (55_000, 0), (660_000, 1)]
+    assert level_at(sources["CE"], 50_000) == 0
     assert level_at(sources["CE"], 60_000) == 0
 
 
@@ -286,6 +367,77 @@ def test_hold_shifts_later_cycles():
     assert [slot.start_ps for slot in probe.slots] == [10_000, 20_000, 65_000]
     assert probe.edges["CLK"] == [10_000, 15_000, 20_000, 60_000, 65_000, 70_000]
     assert probe.stop_ps == 75_000
+
+
+def test_reset_pulse_inside_the_write():
+    sources, _, _ = load("reset_write")
+    assert sources["RST_N"] == [(0, 0), (4_000, 0), (4_100, 1), (22_500, 1), (22_600, 0), (27_000, 0), (27_100, 1)]
+    assert level_at(sources["CLK"], 22_000) == 1
+    assert level_at(sources["WE"], 20_000) == 1
+    assert word_at(sources, "A", 4, 20_000) == 5
+    assert word_at(sources, "D", 16, 20_000) == 0x99FF
+
+
+def test_reset_write_preset():
+    preset = load_preset("reset_write")
+    assert sorted(preset) == list(range(16))
+    for row, word in PRESET.items():
+        assert preset[row] == word, f"row {row}"
+    assert len(set(preset.values())) == 16
+    for column in range(16):
+        ones = sum((word >> column) & 1 for word in preset.values())
+        assert ones == 8, f"column {column} holds {ones} ones"
+    for row, word in preset.items():
+        assert bin(word ^ stimulus.RESET_WORD).count("1") == 8, f"row {row}"
+
+
+def test_reset_write_expectations_follow_the_preset():
+    preset = load_preset("reset_write")
+    rows = read_expect("reset_write")
+    assert [address for _, address, _ in rows] == [row for row in range(16) if row != 5]
+    assert all(word == preset[address] for _, address, word in rows)
+    assert rows[0] == (39_500, 0, 0xC3A5)
+    assert rows[-1] == (179_500, 15, 0x3C5A)
+
+
+def test_reset_pulse_is_checked():
+    with pytest.raises(ValueError, match="high phase"):
+        stimulus.write(5, 0x1234, reset_ns=(6.0, 7.0))
+    with pytest.raises(ValueError, match="setup window"):
+        stimulus.write(5, 0x1234, reset_ns=(2.5, 9.5))
+    with pytest.raises(ValueError, match="setup window"):
+        stimulus.write(5, 0x1234, reset_ns=(2.5, 2.0))
+
+
+def test_read_of_a_cut_write_is_refused():
+    cycles = [stimulus.idle(), stimulus.write(3, 0x1234, reset_ns=(2.5, 7.0)), stimulus.read(3)]
+    with pytest.raises(ValueError, match="cut by reset"):
+        stimulus.schedule("probe", cycles, preset={3: 0xFFFF})
+    probe = stimulus.schedule("probe", cycles[:2] + [stimulus.write(3, 0x4321), stimulus.read(3)])
+    assert probe.reads()[0].expected == 0x4321
+
+
+def test_preset_is_checked():
+    with pytest.raises(ValueError):
+        stimulus.schedule("probe", [stimulus.idle()], preset={16: 0x0000})
+    with pytest.raises(ValueError):
+        stimulus.schedule("probe", [stimulus.idle()], preset={3: 0x10000})
+
+
+def test_unknown_input_timing_is_refused():
+    with pytest.raises(ValueError, match="input timing"):
+        stimulus.schedule("probe", [stimulus.idle()], inputs="early")
+
+
+def test_after_hold_timing_of_a_schedule():
+    cycles = [stimulus.idle(), stimulus.write(2, 0x00F0), stimulus.idle(), stimulus.hold(0, 20), stimulus.read(2)]
+    probe = stimulus.schedule("probe", cycles, inputs=stimulus.AFTER_HOLD)
+    assert [slot.start_ps for slot in probe.slots] == [10_000, 20_000, 30_000, 40_000, 60_000]
+    assert probe.edges["WE"] == [10_400, 20_400]
+    assert probe.edges["CE"] == [10_400, 20_400, 40_400]
+    assert probe.edges["A1"] == [10_400]
+    lead = stimulus.schedule("probe", cycles, inputs=stimulus.BEFORE_RISE)
+    assert lead.edges["WE"] == [17_500, 27_500]
 
 
 def test_read_before_write_is_refused():
@@ -334,3 +486,44 @@ def test_ngspice_runs_the_include(tmp_path, vdd):
     assert float(figures["d0_write"]) == pytest.approx(supply, abs=1e-3)
     assert float(figures["d1_write"]) == pytest.approx(0, abs=1e-3)
     assert float(figures["stop_time"]) == pytest.approx(670e-9, rel=1e-6)
+
+
+def test_ngspice_applies_the_preset(tmp_path):
+    # A stand-in with the macro's instance names carries the .ic lines to real nodes
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = tmp_path / "preset.cir"
+    probes = [(0, 0), (0, 15), (5, 4), (10, 9), (15, 15), (7, 3)]
+    deck.write_text(
+        "* preset probe\n"
+        ".param vdd=1.2\n"
+        f".include {CASES / 'preset_standin.spice'}\n"
+        f".include {STIM / 'reset_write.inc'}\n"
+        + "".join(f"C{pin} {pin} 0 10f\n" for pin in PINS)
+        + "xdut standin_macro\n"
+        ".tran 0.1n 30n uic\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "run\n"
+        + "".join(
+            f"meas tran q_{row}_{column} find v(xdut.xarr.xr{row}.xc{column}.q) at=1n\n"
+            f"meas tran qb_{row}_{column} find v(xdut.xarr.xr{row}.xc{column}.qb) at=1n\n"
+            for row, column in probes
+        )
+        + "meas tran reset_in_write find v(RST_N) at=25n\n"
+        "meas tran reset_released find v(RST_N) at=29n\n"
+        ".endc\n"
+        ".end\n"
+    )
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "non-existent node" not in output, output
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
+    for row, column in probes:
+        bit = (stimulus.preset_word(row) >> column) & 1
+        print(f"row {row} column {column}: q {figures[f'q_{row}_{column}']} V, bit {bit}")
+        assert float(figures[f"q_{row}_{column}"]) == pytest.approx(1.2 * bit, abs=1e-3)
+        assert float(figures[f"qb_{row}_{column}"]) == pytest.approx(1.2 * (1 - bit), abs=1e-3)
+    assert float(figures["reset_in_write"]) == pytest.approx(0, abs=1e-3)
+    assert float(figures["reset_released"]) == pytest.approx(1.2, abs=1e-3)
