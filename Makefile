@@ -13,7 +13,7 @@ LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlists stim build test check signoff read-pattern march access standby energy \
-	read-margin sa-offset hold-snm clean
+	read-margin sa-offset hold-snm reset-write ctrl-race clean
 
 all: build
 
@@ -64,6 +64,10 @@ read-margin: build
 	$(call SIM,read_margin)
 hold-snm: build
 	$(call SIM,hold_snm)
+reset-write: build
+	$(call SIM,reset_write)
+ctrl-race: build
+	$(call SIM,ctrl_race)
 
 # One mismatch draw of the slice, by seed
 sa-offset: build

@@ -5,8 +5,12 @@ ishmarg read margin, worst-leakage column
 .include $ROOT/spice/ishmarg_column.spice
 .include $ROOT/benches/stim/read_margin.inc
 
+.option klu reltol=1e-3
+
 * supply, control, decoder and one column with 16 slices on VREF
-vdd VDD 0 {vdd}
+* The supply ramps from 0 V and the cells start from .ic, because the
+* operating point of the latches and cells does not converge.
+vdd VDD 0 PWL(0 0 2n {vdd})
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N
 + RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N CLKS RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
 xdec RA0 RA1 RA2 RA3 WLE_RD WLE_WR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -49,24 +53,55 @@ cwd15 WD15 0 1f
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
-.save v(vdd) v(clk) v(xcol.xsa.se) v(xcol.xsa.inp) v(xcol.xsa.inn) v(q)
-.tran 0.2n {tstop}
+.save v(vdd) v(clk) v(xcol.vref) v(xcol.xsa.se) v(xcol.xsa.inp) v(xcol.xsa.inn)
++ v(xcol.xsa.tap) v(xcol.xsa.preg) v(q)
+.tran 0.1n {tstop} uic
 
 .control
 run
 let half = vecmax(v(vdd))/2
+let failures = 0
 
-* reads 1, 0, 1, 0; the last two at the third and fourth SE
+* Sample the input nodes as SE rises in the last two reads, a 1 then a 0
 meas tran tse1 when v(xcol.xsa.se)=$&half rise=3
 meas tran tse0 when v(xcol.xsa.se)=$&half rise=4
+if tse1 lt 44e-9 or tse1 gt 47e-9 or tse0 lt 54e-9 or tse0 gt 57e-9
+  echo "error: SE rose at $&tse1 s and $&tse0 s, not after the falling edges at 45 ns and 55 ns"
+  let failures = failures + 1
+end
 meas tran inp1 find v(xcol.xsa.inp) at=$&tse1
 meas tran inn1 find v(xcol.xsa.inn) at=$&tse1
 meas tran inp0 find v(xcol.xsa.inp) at=$&tse0
 meas tran inn0 find v(xcol.xsa.inn) at=$&tse0
-let dv_mv = 1e3*(inp1 - inn1)
-if (inn0 - inp0) < (inp1 - inn1)
-  let dv_mv = 1e3*(inn0 - inp0)
+let vref_se = (inn1 + inn0)/2
+
+* Check the reads came out as stored
+let tq1 = tse1 + 3e-9
+let tq0 = tse0 + 3e-9
+meas tran q1 find v(q) at=$&tq1
+meas tran q0 find v(q) at=$&tq0
+if q1 lt 0.9*2*half or q0 gt 0.1*2*half
+  echo "error: Q read $&q1 V for the 1 and $&q0 V for the 0"
+  let failures = failures + 1
 end
-echo "dv_mv = $&dv_mv"
+
+* Precharge start against isolation in the last read
+meas tran ttap when v(xcol.xsa.tap)=$&half fall=1 td=54e-9
+meas tran tpre when v(xcol.xsa.preg)=$&half fall=1 td=54e-9
+if ttap gt 57e-9 or tpre gt 58e-9
+  echo "error: TAP or PREG did not fall after the last falling edge"
+  let failures = failures + 1
+end
+let tap_to_precharge_ns = 1e9*(tpre - ttap)
+
+if failures gt 0
+  quit 1
+end
+echo "inp1 = $&inp1"
+echo "inn1 = $&inn1"
+echo "inp0 = $&inp0"
+echo "inn0 = $&inn0"
+echo "vref_se = $&vref_se"
+echo "tap_to_precharge_ns = $&tap_to_precharge_ns"
 .endc
 .end

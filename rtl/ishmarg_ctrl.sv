@@ -96,9 +96,10 @@ module ishmarg_ctrl (
 
     // Drive the sense slices
     // The buffer is instantiated and kept so that clock tree synthesis
-    // leaves the slices' clock branch alone.
+    // leaves the slices' clock branch alone. Its size is set by the access
+    // time at ss_cold: CLKS carries about 150 fF (16 slices and the wire).
     (* keep, dont_touch = "true" *)
-    sg13g2_buf_4 sense_clock_buffer (
+    sg13g2_buf_8 sense_clock_buffer (
         .A (CLK),
         .X (CLKS)
     );

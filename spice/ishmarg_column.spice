@@ -23,7 +23,7 @@ xc14 WWL14 RWL14 WBL WBLB RBL VDD VSS ishmarg_bitcell
 xc15 WWL15 RWL15 WBL WBLB RBL VDD VSS ishmarg_bitcell
 xwd WD WBL WBLB VDD VSS ishmarg_wdrv
 xsa RBL VREF PRE_N CLKS RDF Q VDD VSS ishmarg_sa_slice
-xref RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VREF PRE_N VDD VSS ishmarg_refcol
+xref RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VREF VDD VSS ishmarg_refcol
 
 * bitline wire and RBL to WBL coupling
 crbl RBL VSS 8.32f
@@ -64,39 +64,39 @@ cqx13 QX13 VSS 20f
 cqx14 QX14 VSS 20f
 cqx15 QX15 VSS 20f
 
-* the other 15 cells of each word line: gates and 6 um of wire each
-crwl0 RWL0 VSS 33f
-cwwl0 WWL0 VSS 30f
-crwl1 RWL1 VSS 33f
-cwwl1 WWL1 VSS 30f
-crwl2 RWL2 VSS 33f
-cwwl2 WWL2 VSS 30f
-crwl3 RWL3 VSS 33f
-cwwl3 WWL3 VSS 30f
-crwl4 RWL4 VSS 33f
-cwwl4 WWL4 VSS 30f
-crwl5 RWL5 VSS 33f
-cwwl5 WWL5 VSS 30f
-crwl6 RWL6 VSS 33f
-cwwl6 WWL6 VSS 30f
-crwl7 RWL7 VSS 33f
-cwwl7 WWL7 VSS 30f
-crwl8 RWL8 VSS 33f
-cwwl8 WWL8 VSS 30f
-crwl9 RWL9 VSS 33f
-cwwl9 WWL9 VSS 30f
-crwl10 RWL10 VSS 33f
-cwwl10 WWL10 VSS 30f
-crwl11 RWL11 VSS 33f
-cwwl11 WWL11 VSS 30f
-crwl12 RWL12 VSS 33f
-cwwl12 WWL12 VSS 30f
-crwl13 RWL13 VSS 33f
-cwwl13 WWL13 VSS 30f
-crwl14 RWL14 VSS 33f
-cwwl14 WWL14 VSS 30f
-crwl15 RWL15 VSS 33f
-cwwl15 WWL15 VSS 30f
+* the other 15 cells of each word line: their gates and 96 um of wire
+crwl0 RWL0 VSS 44f
+cwwl0 WWL0 VSS 39f
+crwl1 RWL1 VSS 44f
+cwwl1 WWL1 VSS 39f
+crwl2 RWL2 VSS 44f
+cwwl2 WWL2 VSS 39f
+crwl3 RWL3 VSS 44f
+cwwl3 WWL3 VSS 39f
+crwl4 RWL4 VSS 44f
+cwwl4 WWL4 VSS 39f
+crwl5 RWL5 VSS 44f
+cwwl5 WWL5 VSS 39f
+crwl6 RWL6 VSS 44f
+cwwl6 WWL6 VSS 39f
+crwl7 RWL7 VSS 44f
+cwwl7 WWL7 VSS 39f
+crwl8 RWL8 VSS 44f
+cwwl8 WWL8 VSS 39f
+crwl9 RWL9 VSS 44f
+cwwl9 WWL9 VSS 39f
+crwl10 RWL10 VSS 44f
+cwwl10 WWL10 VSS 39f
+crwl11 RWL11 VSS 44f
+cwwl11 WWL11 VSS 39f
+crwl12 RWL12 VSS 44f
+cwwl12 WWL12 VSS 39f
+crwl13 RWL13 VSS 44f
+cwwl13 WWL13 VSS 39f
+crwl14 RWL14 VSS 44f
+cwwl14 WWL14 VSS 39f
+crwl15 RWL15 VSS 44f
+cwwl15 WWL15 VSS 39f
 
 * slice control and VREF wire across 16 columns
 cPRE_N PRE_N VSS 19.2f

@@ -16,7 +16,7 @@ xo RWL VREF VDD VSS ishmarg_refcell1
 
 .subckt ishmarg_refcol
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VREF PRE_N VDD VSS
++ VREF VDD VSS
 xr0 RWL0 VREF VDD VSS ishmarg_refrow
 xr1 RWL1 VREF VDD VSS ishmarg_refrow
 xr2 RWL2 VREF VDD VSS ishmarg_refrow
@@ -34,9 +34,9 @@ xr13 RWL13 VREF VDD VSS ishmarg_refrow
 xr14 RWL14 VREF VDD VSS ishmarg_refrow
 xr15 RWL15 VREF VDD VSS ishmarg_refrow
 
-* VREF precharge: restores about 1.1 pF within 3 ns at ss_cold
-xpre VREF PRE_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+* VREF is precharged by a share in each sense slice, so that it waits for
+* the slices' input gates to isolate.
 
-* two replica bitlines, 16 pitches of 2.6 um each
-cwire VREF VSS 16.6f
+* eight replica bitlines, 16 pitches of 2.6 um each
+cwire VREF VSS 66.6f
 .ends ishmarg_refcol

@@ -1,0 +1,132 @@
+"""Read-margin arithmetic and run handling tests"""
+
+import os
+import stat
+
+import pytest
+
+from ishmarg import margin
+
+
+# Margin arithmetic
+def test_margin_known_answer():
+    # 100 mV less 3 mV of systematic offset less 6 x sqrt(5^2 + 1.5^2) = 31.32 mV
+    assert margin.margin(100.0, 3.0, 5.0, 1.5) == pytest.approx(65.68, abs=0.01)
+
+
+def test_margin_takes_offset_magnitude():
+    assert margin.margin(100.0, -3.0, 5.0, 1.5) == pytest.approx(margin.margin(100.0, 3.0, 5.0, 1.5))
+
+
+def test_margin_six_sigma_not_three():
+    # With no noise the sigma term is exactly 6 x 5 mV
+    assert margin.margin(60.0, 0.0, 5.0, 0.0) == pytest.approx(30.0)
+
+
+def test_margin_rejects_negative_sigma():
+    with pytest.raises(margin.MarginError):
+        margin.margin(60.0, 0.0, -5.0, 1.0)
+    with pytest.raises(margin.MarginError):
+        margin.margin(60.0, 0.0, 5.0, -1.0)
+
+
+@pytest.mark.parametrize("up, down, expected", [
+    (1.5, -0.5, 1.5),
+    (0.5, -1.5, 1.5),
+    (-2.0, -1.0, 2.0),
+    (-1.0, -2.0, 2.0),
+])
+def test_systematic_offset_takes_larger_magnitude_in_both_orders(up, down, expected):
+    assert margin.systematic_offset(up, down) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("one, zero, expected", [
+    ((0.95, 0.85), (0.80, 0.85), 0.05),
+    ((0.88, 0.85), (0.70, 0.85), 0.03),
+])
+def test_worst_difference_in_both_orders(one, zero, expected):
+    assert margin.worst_difference(one[0], one[1], zero[0], zero[1]) == pytest.approx(expected)
+
+
+def test_worst_difference_sign():
+    # A 1 that sampled below VREF must come out negative
+    assert margin.worst_difference(0.80, 0.85, 0.70, 0.85) == pytest.approx(-0.05)
+
+
+# Printed figures
+def test_read_figures():
+    text = "noise\ninp1 = 1.1\ninn1 = 9.5e-01\nother = 3\n"
+    assert margin.read_figures(text, ["inp1", "inn1"], "deck") == {"inp1": 1.1, "inn1": 0.95}
+
+
+@pytest.mark.parametrize("text", ["", "inp1 = abc\n", "inp1 =\n", "inp1 = nan\n", "garbage"])
+def test_read_figures_missing_or_garbled(text):
+    with pytest.raises(margin.MarginError):
+        margin.read_figures(text, ["inp1"], "deck")
+
+
+# Deck assembly
+def test_assemble_sets_parameter(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param vref_level=1.0\n.include $ROOT/x.spice\n.end\n")
+    text = margin.assemble(deck, "h.spice", "c.spice", {"vref_level": 0.85})
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert lines[1:3] == [".include h.spice", ".include c.spice"]
+    assert ".param vref_level=0.85" in lines
+    assert f".include {margin.ROOT}/x.spice" in lines
+
+
+@pytest.mark.parametrize("body", ["title\n.end\n", "title\n.param level=1\n.param level=2\n"])
+def test_assemble_needs_one_parameter_line(tmp_path, body):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(body)
+    with pytest.raises(margin.MarginError):
+        margin.assemble(deck, "h", "c", {"level": 0.5})
+
+
+def test_assemble_missing_deck(tmp_path):
+    with pytest.raises(OSError):
+        margin.assemble(tmp_path / "none.sp", "h", "c")
+
+
+# Runs
+def fake_ngspice(tmp_path, monkeypatch, script):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    path = binary / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_simulate_failed_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: singular matrix'\nexit 1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(margin.MarginError, match="failed"):
+        margin.simulate(deck, ["noise_mv"], tmp_path, "h", "c")
+
+
+def test_simulate_reads_figures(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'noise_mv = 1.25'\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    assert margin.simulate(deck, ["noise_mv"], tmp_path, "h", "c") == {"noise_mv": 1.25}
+    assert (tmp_path / "deck.log").read_text().startswith("noise_mv")
+
+
+def test_simulate_missing_figure(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'other = 1'\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(margin.MarginError, match="noise_mv"):
+        margin.simulate(deck, ["noise_mv"], tmp_path, "h", "c")
+
+
+def test_main_outside_signoff(monkeypatch, capsys):
+    for key in ("DIR", "HEADER", "NETLIST", "OFFSET_SIGMA_MV"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    assert margin.main([]) == 2
+    assert "signoff" in capsys.readouterr().err
+
