@@ -9,7 +9,11 @@ ishmarg checkerboard and inverse read-back
 
 * KLU for the whole macro. reltol 1e-3 halves the CPU time of a macro run
 * against the project's 1e-4 and gave the same bitline levels within 2 mV.
-.option klu reltol=1e-3
+* rshunt puts 1 Tohm from every node to ground as a solver aid: without it the run at
+* sf_cold stopped at 282 ns on a 2.5e-22 s step at a control-logic node. reltol 5e-4 or
+* trtol 3 also got past that point, at more CPU time. The shunts draw about 1 pA a node,
+* which no read or write can see.
+.option klu reltol=1e-3 rshunt=1e12
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating

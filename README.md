@@ -1,6 +1,6 @@
 # ishmarg
 
-ishmarg is a 16-word by 16-bit synchronous single-port SRAM macro for the always-on domain of a power-management chip, on the IHP SG13G2 1.2 V MOS devices. Each word is one row of sixteen 10T read-decoupled cells. A read precharges sixteen single-ended read bitlines (RBL), lets the selected row discharge them while CLK is high, and compares each with a reference (VREF) made by a replica column. A StrongARM latch in every column fires on the falling clock edge, and an output latch holds Q until the next read.
+ishmarg is a 16-word by 16-bit synchronous single-port SRAM macro for the always-on domain of a power-management chip, on the IHP SG13G2 1.2 V MOS devices. Each word is one row of sixteen 10T read-decoupled cells. A read lets the selected row discharge sixteen single-ended read bitlines (RBL) while CLK is high, and a replica column discharges the reference VREF at half that rate. On the falling edge each column's sense slice isolates RBL and VREF on two sampling capacitors, fires a StrongARM latch and drives Q, which holds until the next read. Each slice then precharges its RBL and its share of VREF.
 
 ```
   CLK CE WE A[3:0] RST_N                D[15:0]
@@ -15,33 +15,77 @@ ishmarg is a 16-word by 16-bit synchronous single-port SRAM macro for the always
  +-------------+----------->+--+----------------+--+  +----------------+
                                | RBL[15:0]      | replica column -> VREF
                             +--v----------------v--+
-                            | 16 sense slices       |
+                            | 16 sense slices:      |
+                            | precharge, sampling   |
+                            | gates, StrongARM, Q   |
                             +----------+------------+
                                        Q[15:0]
 ```
 
-## Status
-
-The macro is not complete yet. The bench stimulus generator and the read-back checker (`ishmarg.stimulus`, `ishmarg.patterns`) have their pytest tests. The leaf schematics of the bitcell, the two replica cells, the write driver and the row decoder, and the SPICE assemblies of the array, replica column, row decoder, column and macro are in place. The sense slice and the synthesised control netlist are not finished, so no macro bench has run and no figure has been measured. Every row of the specification therefore stands in `signoff/pending`, and the table below has no figures yet.
-
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| Patterns, every corner | 0 bit errors | not measured | |
-| Marching ones, typical | 0 bit errors | not measured | |
-| Offset sigma, typical | at most 5 mV | not measured | |
-| Read margin, every corner | at least 30 mV | not measured | |
-| Access, slow, 1.08 V, -40 C | at most 6 ns | not measured | |
-| Hold SNM mean less six sigma | at least 100 mV | not measured | |
-| Standby current, typical | at most 300 nA | not measured | |
-| Read energy, typical | at most 4 pJ | not measured | |
-
 The macro has no feedback amplifier and no self-biased block, so it has no stability or start-up row.
+
+## Results
+
+Every figure below comes from the schematic (leaf cells netlisted by xschem, the control logic synthesised to kit standard cells and simulated at transistor level), not from an extracted layout, because no block is drawn yet. Each was made by `signoff sim signoff/ishmarg.toml BENCH --corner CORNER` on 2026-12-22 with the sources of this commit, except that the patterns runs at ss_cold, ff_hot and fs_hot ran before the patterns bench gained its rshunt solver aid (see the design failures). Each run is named below by its bench and corner. A figure that misses its limit is listed in `signoff/pending`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at tt, ss_cold, ff_hot and fs_hot, PATTERNS_SF at sf_cold | patterns at each corner |
+| Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt |
+| Offset sigma, untrimmed | at most 5 mV at tt | 5.13 mV, missed | sa_offset, tt, 40 samples |
+| Read margin, worst-leakage column | at least 30 mV at every corner | tt 132.9, ss_cold 77.6, ff_hot 166.3, sf_cold 106.7, fs_hot 75.6 mV | read_margin at each corner |
+| Access, CLK to Q | at most 6 ns at ss_cold | 5.973 ns at ss_cold, 5.643 ns at tt | access, ss_cold and tt |
+| Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
+| Standby current of the whole macro | at most 300 nA at tt | 100.6 nA | standby, tt |
+| Read energy per access, 100 MHz | at most 4 pJ at tt | 8.26 pJ, missed | energy, tt |
+| Stretch: offset sigma | at most 3 mV | 5.13 mV, missed | sa_offset, tt |
+| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | -6.4 mV at ss, missed | read_margin, ss_cold at 0.9 V and 27 C |
+
+The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the last two reads of 1, 0, 1, 0 with the 15 unselected cells holding the data that leaks most, less the larger trip point of the nominal slice ramped up and down at that VREF level, less six times the root sum of squares of the 5 mV typical offset bound and the noise. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, since ngspice has no periodic noise analysis: 0.37 mV at tt, 0.32 mV at ss_cold, 0.44 mV at ff_hot (read_margin runs).
+
+The project's own rows from the design review were run at tt.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Other 15 words after a write cut by RST_N | 0 errors | 0 errors | reset_write, tt |
+| Word-line enables low before the first latched address bit moves | at least 0 ns | 0.455 ns | ctrl_race, tt |
+| Peak of a write word line never selected, inputs changing 0.3 ns after the rising edge | at most 100 mV | 0.33 mV | ctrl_race, tt |
+
+### Run cost
+
+The table gives the wall time of one single-threaded ngspice run at tt on an 8-core machine with up to eight runs at once.
+
+| Bench | Time |
+|---|---|
+| patterns | 25 min |
+| march | 40 min |
+| reset_write | 6.2 min |
+| energy | 4.2 min |
+| access | 2.8 min |
+| standby | 2.6 min |
+| read_margin (column, offset ramp and noise) | 2.1 min |
+| ctrl_race | 0.9 min |
+| sa_offset | about 50 s a sample |
+| hold_snm | about 1 s a sample |
+
+Macro transients use KLU. On the access bench at tt, KLU and the default solver gave the same figures to five digits, in 270 s and 329 s of CPU. The whole `signoff run` took CI_MIN minutes on 8 cores.
+
+## What is built and what is not
+
+These parts are built:
+
+- the leaf cells as xschem schematics (bitcell, both replica cells, sense slice, write driver, predecoder gate and row driver)
+- the array, replica column, row decoder, column and macro as SPICE
+- the control logic in SystemVerilog, synthesised by Yosys to kit standard cells and written out as a SPICE subcircuit
+- a testbench for every transistor row of the specification, and the measurement scripts with their pytest tests
+
+These parts are not built yet, and each is listed in `signoff/pending`: the drawn and extracted sense slice with its configuration of kind analog, the Python error-budget model and its agreement row, the logic's Icarus testbench and reset test, the OpenROAD flow, the runs at the crossings of the supply and temperature ranges, the datasheet with its longest CLK high time, the area report, and the planted faults in the model, the layout and the logic.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | 100 MHz, 50% duty; the rising edge starts an access, the falling edge senses |
+| CLK | in | 100 MHz, 50% duty, the rising edge starts an access and the falling edge senses |
 | CE | in | access enable, active high, sampled at the rising edge |
 | WE | in | 1 writes D to row A, 0 reads row A |
 | A[3:0] | in | word address |
@@ -52,7 +96,7 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Yosys and Python 3 with numpy. The project also needs `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Yosys with its slang front end, and Python 3 with numpy and pytest. The project also needs `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the macro's main job, a checkerboard and inverse read-pattern run at the typical corner:
 
@@ -66,7 +110,7 @@ Run the tests (the Python tests and the whole sign-off run):
 make test
 ```
 
-Other targets run one bench at one point (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, each with `CORNER`, `VDD` and `TEMP`) and one mismatch draw of the slice (`make sa-offset SEED=7`).
+Other targets run one bench at one point (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, each with `CORNER`, `VDD` and `TEMP`) and one mismatch draw of the slice (`make sa-offset SEED=7`).
 
 ## Files
 
@@ -75,7 +119,8 @@ Other targets run one bench at one point (`make march`, `make access`, `make sta
 | xschem/ | leaf schematics, netlisted into build/xschem/ at build time |
 | spice/ | SPICE assemblies: row, array, replica column, row decoder, column, macro |
 | rtl/, synth/ | control logic and its synthesis to kit standard cells |
-| benches/ | ngspice benches, and bench stimulus in benches/stim/ |
+| benches/ | ngspice benches, and bench stimulus in benches/stim/ (written by `ishmarg.stimulus`) |
 | ishmarg/ | Python measurement scripts |
+| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design failures |

@@ -37,3 +37,21 @@ At 0.9 V the offset bench reported "no sense enable or no Q" in every cycle with
 ## Access time missed at ss_cold
 
 The first slice gave 6.37 ns from CLK rising to Q at ss_cold against 6 ns (access run at ss_cold on the schematic). Of the 1.37 ns after the falling edge, 0.55 ns went from the StrongARM output to Q through two inverters, a NAND set-reset latch and the Q inverter, all near minimum width. Skewing the inverters and widening the latch gave 6.23 ns. Q is now driven straight from the two output inverters (DN through one more inverter to the pull-up, DP to the pull-down) and held by a weak keeper, which gave 6.07 ns.
+
+## Read energy twice the specification's limit
+
+The energy bench at tt gave 7.91 pJ per read, then 8.26 pJ once Q was driven straight from the output inverters, against 4 pJ. A run of the energy stimulus with the slices, control, decoder and write drivers on separate supplies gave 7.38 pJ for the 16 slices, 0.70 pJ for the control and 0.16 pJ for the decoder. A read-margin column run with each slice's devices on separate supplies (two reads, 16 slices) split the slices' share into 3.43 pJ for the StrongARM latches, 0.73 pJ for the TAP window, 0.59 pJ for SE, 0.57 pJ for the delay lines, 0.46 pJ for the RBL and VREF precharge, 0.30 pJ for the precharge gating, 0.29 pJ for SED, 0.26 pJ for the outputs and 0.11 pJ for HOLDB. The plan budgets 0.9 pJ for the StrongARMs, whose input pair (6/0.7 um) and latch NMOS (4/0.4 um) are sized by the offset row.
+
+Attempt 1: the delayed tail's gate SED fell about 0.2 ns after SE, so the reset devices pulled current through a tail still on. SED made as NOR(SEB, delayed SEB) falls with SE and cut the StrongARMs' share from 3.43 to 2.33 pJ (0.8 pJ less in all in the column run). To keep access, the delay of SED's rise had to be shortened, and offset sigma went from 5.13 to 5.74 mV (40 samples at tt) while access at ss_cold went from 5.973 to 5.987 ns. The change was taken back. Weakening the X-node reset devices (0.5 to 0.15 um) on top of that change saved 0.01 pJ in the same column run.
+
+The read energy stays in signoff/pending at 8.26 pJ. Meeting 4 pJ needs a smaller StrongARM with its offset bought another way, for example a preamplifier shared by the latch, which is a change of architecture.
+
+## Offset sigma just over 5 mV
+
+The first cut of the slice gave 4.91 mV over 40 samples at tt; with the faster output stage (wider output inverters) it gave 5.13 mV, against at most 5 mV. Nominal slices at tt with a 20 mV step in series with one gate, ramped by the offset bench, showed how each device reaches the input: the input pair fully, the latch NMOS (4/0.4 um) at 0.75 of its threshold step, the latch PMOS at 0.14, the reset and output devices at none that the bench resolves. With the kit's mismatch coefficients (3.9 mV um for NMOS and 2.2 mV um for PMOS thresholds) that gives 2.7 mV from the pair, 3.3 mV from the latch NMOS and 1.0 mV from the latch PMOS, 4.3 mV in all before the mobility and length terms, so the latch NMOS weigh most: the pair's integration gain before the latch takes over is only about 1.3.
+
+Sizes tried on the same runs: latch NMOS 8/0.4 um gave an estimated 4.1 mV for 64 ps more from SE to Q at ss_cold; a pair of 12/0.7 um with 10.5 um input capacitors (to keep them at twice its gate capacitance) gave an estimated 3.9 mV but cut the read margin at ss_cold from 77.6 to 40.2 mV, because the larger capacitors slow the bitline; twice the first tail current raised the latch weight to 1.0. None was kept. The offset row stays in signoff/pending at 5.13 mV.
+
+## Patterns run stopped at sf_cold
+
+The patterns run at sf_cold stopped at 282 ns with "Timestep too small" (2.5e-22 s) at the output of a NAND2 in the control logic, so it gave no figure. The runs at the four other corners read back with 0 errors. The same deck cut at 300 ns passed that point with rshunt = 1e12, with reltol 5e-4 and with trtol 3, so the stop is numerical, not a state of the circuit. The patterns bench now sets rshunt = 1e12, the cheapest of the three.
