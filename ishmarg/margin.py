@@ -38,12 +38,12 @@ def read_figures(text, names, source):
     return found
 
 
-def margin(dv_mv, offset_mean_mv, offset_sigma_mv, noise_mv):
+def margin(dv_mv, offset_systematic_mv, offset_sigma_mv, noise_mv):
     """Difference at sense time less the systematic offset and six sigmas of offset and noise."""
     for name, value in (("offset sigma", offset_sigma_mv), ("noise", noise_mv)):
         if value < 0:
             raise MarginError(f"{name} of {value} mV is negative")
-    return dv_mv - abs(offset_mean_mv) - SIGMAS * math.hypot(offset_sigma_mv, noise_mv)
+    return dv_mv - abs(offset_systematic_mv) - SIGMAS * math.hypot(offset_sigma_mv, noise_mv)
 
 
 def systematic_offset(trip_up_mv, trip_down_mv):
