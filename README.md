@@ -26,11 +26,11 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, the control logic synthesised to kit standard cells and simulated at transistor level), not from an extracted layout, because no block is drawn yet. Each was made by `signoff sim signoff/ishmarg.toml BENCH --corner CORNER` on 2026-12-22 with the sources of this commit, except that the patterns runs at ss_cold, ff_hot and fs_hot ran before the patterns bench gained its rshunt solver aid (see the design failures). Each run is named below by its bench and corner. A figure that misses its limit is listed in `signoff/pending`.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, the control logic synthesised to kit standard cells and simulated at transistor level), not from an extracted layout, because no block is drawn yet. The figures are those of the whole `signoff run` in CI on a clean clone of commit 9e2250c, where each row ran at the corners that it names. The access time at tt and the noise figures come from single runs of the same sources (`signoff sim signoff/ishmarg.toml BENCH --corner CORNER`). A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at tt, ss_cold, ff_hot and fs_hot, PATTERNS_SF at sf_cold | patterns at each corner |
+| Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at each corner |
 | Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt |
 | Offset sigma, untrimmed | at most 5 mV at tt | 5.13 mV, missed | sa_offset, tt, 40 samples |
 | Read margin, worst-leakage column | at least 30 mV at every corner | tt 132.9, ss_cold 77.6, ff_hot 166.3, sf_cold 106.7, fs_hot 75.6 mV | read_margin at each corner |
@@ -43,32 +43,32 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, the
 
 The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the last two reads of 1, 0, 1, 0 with the 15 unselected cells holding the data that leaks most, less the larger trip point of the nominal slice ramped up and down at that VREF level, less six times the root sum of squares of the 5 mV typical offset bound and the noise. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, since ngspice has no periodic noise analysis: 0.37 mV at tt, 0.32 mV at ss_cold, 0.44 mV at ff_hot (read_margin runs).
 
-The project's own rows from the design review were run at tt.
+The project's own rows from the design review are in the same run. Figures are at tt, with the worst corner where the row runs at every corner.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Other 15 words after a write cut by RST_N | 0 errors | 0 errors | reset_write, tt |
-| Word-line enables low before the first latched address bit moves | at least 0 ns | 0.455 ns | ctrl_race, tt |
-| Peak of a write word line never selected, inputs changing 0.3 ns after the rising edge | at most 100 mV | 0.33 mV | ctrl_race, tt |
+| Word-line enables low before the first latched address bit moves | at least 0 ns | 0.455 ns at tt, 0.306 ns at ff_hot | ctrl_race at each corner |
+| Peak of a write word line never selected, inputs changing 0.3 ns after the rising edge | at most 100 mV | 0.33 mV at tt, 0.38 mV at ff_hot | ctrl_race at each corner |
 
 ### Run cost
 
-The table gives the wall time of one single-threaded ngspice run at tt on an 8-core machine with up to eight runs at once.
+The table gives the wall time of one single-threaded ngspice run at tt in the CI run of commit 9e2250c, on 8 cores with up to eight runs at once.
 
 | Bench | Time |
 |---|---|
-| patterns | 25 min |
-| march | 40 min |
-| reset_write | 6.2 min |
-| energy | 4.2 min |
-| access | 2.8 min |
-| standby | 2.6 min |
-| read_margin (column, offset ramp and noise) | 2.1 min |
+| patterns | 26 min |
+| march | 35 min |
+| reset_write | 6.4 min |
+| energy | 4.5 min |
+| access | 2.8 min (single run) |
+| standby | 2.9 min |
+| read_margin (column, offset ramp and noise) | 2.5 min |
 | ctrl_race | 0.9 min |
 | sa_offset | about 50 s a sample |
 | hold_snm | about 1 s a sample |
 
-Macro transients use KLU. On the access bench at tt, KLU and the default solver gave the same figures to five digits, in 270 s and 329 s of CPU. The whole `signoff run` took CI_MIN minutes on 8 cores.
+Macro transients use KLU. On the access bench at tt, KLU and the default solver gave the same figures to five digits, in 270 s and 329 s of CPU. The whole `.ci/run`, with the build, the Python tests and `signoff run`, took 38 minutes on 8 cores.
 
 ## What is built and what is not
 
