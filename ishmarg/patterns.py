@@ -4,9 +4,10 @@ import argparse
 import math
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from ishmarg.inputs import read_input
 
 WORD_BITS = 16
 ADDRESS_LIMIT = 16
@@ -24,16 +25,7 @@ class CheckError(Exception):
 
 
 def _lines(path, role):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{role} file {path} does not exist")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{role} file {path} cannot be read: {error}") from error
-    if not text.strip():
-        raise CheckError(f"{role} file {path} is empty")
-    return text.splitlines()
+    return read_input(path, role, CheckError).splitlines()
 
 
 def _is_number(token):

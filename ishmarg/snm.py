@@ -3,9 +3,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from ishmarg.inputs import read_input
 
 Q_COLUMN = "v(xcell.q)"
 QB_COLUMN = "v(xcell.qb)"
@@ -22,16 +23,8 @@ class CurveError(Exception):
 
 def read_curve(path, forced):
     """Return arrays (q, qb) of one DC sweep in which the column named forced is driven."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"curve file {path} does not exist")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CurveError(f"curve file {path} cannot be read: {error}") from error
+    text = read_input(path, "curve", CurveError)
     lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise CurveError(f"curve file {path} is empty")
 
     # Find the two node columns
     header = [name.lower() for name in lines[0]]
