@@ -4,16 +4,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 CONFIG := signoff/ishmarg.toml
+SLICE_CONFIG := signoff/ishmarg_sa_slice.toml
 CORNER ?= tt
-VDD ?= 1.2
-TEMP ?= 27
+VDD ?=
+TEMP ?=
 SEED ?= 7
 
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlists stim build test check signoff read-pattern march access standby energy \
-	read-margin sa-offset hold-snm reset-write ctrl-race clean
+	read-margin sa-offset hold-snm reset-write ctrl-race pex-read budget model datasheet clean
 
 all: build
 
@@ -41,16 +42,29 @@ stim: setup
 build: setup netlists ctrl
 
 test: build
-	$(if $(wildcard tests/test_*.py),$(PYTHON) -m pytest -q,@echo 'no Python tests yet: the measurement scripts are listed in signoff/pending')
-	signoff run $(CONFIG)
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
 
+# Every configuration, each into its own folder
 signoff: build
 	signoff run $(CONFIG)
+	signoff run $(SLICE_CONFIG)
 
 # One bench at one point
-SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+# CORNER names a process and runs it at the VDD and TEMP given, or at the
+# supply and temperature of that process's own corner where they are left out.
+PROCESS_CORNER_tt := tt
+PROCESS_CORNER_ss := ss_cold
+PROCESS_CORNER_ff := ff_hot
+PROCESS_CORNER_sf := sf_cold
+PROCESS_CORNER_fs := fs_hot
+SIM_CORNER = $(or $(PROCESS_CORNER_$(CORNER)),$(error there is no process '$(CORNER)': CORNER takes tt, ss, ff, sf or fs))
+SIM_POINT = --corner $(SIM_CORNER)$(if $(VDD), --at vdd=$(VDD))$(if $(TEMP), --at temp=$(TEMP))
+SIM = signoff sim $(CONFIG) $(1) $(SIM_POINT) --out build/sim/$(1)
 
 read-pattern: build
+	@echo "read-pattern: checkerboard and inverse on the whole macro, about 25 minutes of one core at tt"
+	@echo "read-pattern: the run's log grows in build/sim/patterns/spec/patterns/*/run.log"
 	$(call SIM,patterns)
 march: build
 	$(call SIM,march)
@@ -69,9 +83,21 @@ reset-write: build
 ctrl-race: build
 	$(call SIM,ctrl_race)
 
+# Read margin on the extracted slice
+pex-read: build layout
+	$(call SIM,read_margin)
+
 # One mismatch draw of the slice, by seed
+# signoff draws at least two samples, and the first of them is the draw
+# that SEED chooses.
 sa-offset: build
-	signoff sim $(CONFIG) sa_offset --corner tt --samples 1 --seed $(SEED)
+	signoff sim $(SLICE_CONFIG) sa_offset --samples 2 --seed $(SEED) --out build/sim/sa_offset_$(SEED)
+	@$(PYTHON) -m ishmarg.draw build/sim/sa_offset_$(SEED)/spec/sa_offset offset_mv --seed $(SEED)
+
+# Error budget and datasheet, not built yet
+budget model datasheet:
+	@echo "$@: the error-budget model and the datasheet are not built yet; signoff/pending lists them" >&2
+	@exit 1
 
 clean:
 	rm -rf build
