@@ -9,12 +9,13 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 SEED ?= 7
+JOBS ?= $(shell nproc)
 
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlists stim build test check signoff read-pattern march access standby energy \
-	read-margin sa-offset hold-snm reset-write ctrl-race pex-read budget model datasheet clean
+	read-margin sa-offset hold-snm reset-write ctrl-race pex-read crossings budget model datasheet clean
 
 all: build
 
@@ -93,6 +94,18 @@ pex-read: build layout
 sa-offset: build
 	signoff sim $(SLICE_CONFIG) sa_offset --samples 2 --seed $(SEED) --out build/sim/sa_offset_$(SEED)
 	@$(PYTHON) -m ishmarg.draw build/sim/sa_offset_$(SEED)/spec/sa_offset offset_mv --seed $(SEED)
+
+# Crossings of the supply and temperature ranges, outside CI
+CROSSING_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+CROSSING_FIGURES := read_margin.margin_mv read_margin.dv_mv read_margin.noise_mv timing.errors
+crossings: build
+	signoff sim $(CONFIG) read_margin timing --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 --at temp=-40,105 \
+		-j $(JOBS) --out build/crossings/range
+	signoff sim $(CONFIG) read_margin timing --corner ss_cold --at vdd=0.9 --at temp=27 -j $(JOBS) \
+		--out build/crossings/low_supply
+	$(PYTHON) -m ishmarg.crossings build/crossings/range build/crossings/low_supply \
+		$(addprefix --figure ,$(CROSSING_FIGURES)) --output doc/crossings.md \
+		--run "make crossings at commit $$(git rev-parse --short HEAD)"
 
 # Error budget and datasheet, not built yet
 budget model datasheet:
