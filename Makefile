@@ -15,11 +15,12 @@ LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlists stim build test check signoff read-pattern march access standby energy \
-	read-margin sa-offset hold-snm reset-write ctrl-race pex-read crossings budget model datasheet clean
+	read-margin sa-offset hold-snm reset-write ctrl-race timing pex-read crossings budget model datasheet clean
 
 all: build
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # Python packages that the measurement scripts import
 setup: build/.setup
@@ -83,6 +84,8 @@ reset-write: build
 	$(call SIM,reset_write)
 ctrl-race: build
 	$(call SIM,ctrl_race)
+timing: build
+	$(call SIM,timing)
 
 # Read margin on the extracted slice
 pex-read: build layout

@@ -36,6 +36,14 @@ BEFORE_RISE = "before_rise"
 AFTER_HOLD = "after_hold"
 AFTER_HOLD_PS = HOLD_PS + 100
 
+# Window timing holds each input at its cycle's level only from the setup time
+# before the rising edge to the hold time after it, and at the opposite level
+# elsewhere. The level flips to the next cycle's opposite in the high phase,
+# while the input latches are closed, so every input moves at every setup and
+# hold instant.
+WINDOW = "window"
+WINDOW_FLIP_PS = 4_000
+
 # Reset pulse inside a cycle: asserted in the middle of the high phase and
 # released 2 ns into the low phase, well ahead of the next setup window.
 RESET_ASSERT_PS = HIGH_PS // 2
@@ -198,6 +206,13 @@ def read_margin_sequence():
     return [idle(), read(0), read(1), read(0), read(1), idle()]
 
 
+# Rows 6 and 9, and 3 and 12, have opposite addresses, so an address that
+# misses its setup time selects the other row of the pair first. The column's
+# preset gives each such row the opposite of the bit written or read beside it.
+def timing_sequence():
+    return [idle(), write(6, 0xFFFF), read(6), write(3, 0x0000), read(3), read(12), read(9)]
+
+
 @dataclass(frozen=True)
 class Bench:
     sequence: object
@@ -215,13 +230,14 @@ BENCHES = {
     "energy": Bench(energy_sequence),
     "standby": Bench(standby_sequence),
     "read_margin": Bench(read_margin_sequence, checked=False),
+    "timing": Bench(timing_sequence, checked=False, inputs=WINDOW),
     "reset_write": Bench(reset_write_sequence, inputs=AFTER_HOLD, preset=reset_write_preset),
 }
 
 
 def schedule(name, cycles, checked=True, inputs=BEFORE_RISE, preset=None):
     """Place each cycle in time and record the level changes of every pin."""
-    if inputs not in (BEFORE_RISE, AFTER_HOLD):
+    if inputs not in (BEFORE_RISE, AFTER_HOLD, WINDOW):
         raise ValueError(f"{name}: unknown input timing {inputs!r}")
     edges = {pin: [] for pin in PINS}
     edges["RST_N"].append(RESET_RELEASE_PS)
@@ -239,6 +255,14 @@ def schedule(name, cycles, checked=True, inputs=BEFORE_RISE, preset=None):
         if level != levels[pin]:
             edges[pin].append(time_ps)
             levels[pin] = level
+
+    def drive_inputs(time_ps, invert=0):
+        drive("CE", state["CE"] ^ invert, time_ps)
+        drive("WE", state["WE"] ^ invert, time_ps)
+        for bit in range(ADDRESS_BITS):
+            drive(f"A{bit}", ((state["address"] >> bit) & 1) ^ invert, time_ps)
+        for bit in range(WORD_BITS):
+            drive(f"D{bit}", ((state["data"] >> bit) & 1) ^ invert, time_ps)
 
     start_ps = FIRST_RISE_PS
     for index, cycle in enumerate(cycles):
@@ -266,24 +290,29 @@ def schedule(name, cycles, checked=True, inputs=BEFORE_RISE, preset=None):
         else:
             raise ValueError(f"{name}: unknown cycle kind {cycle.kind!r}")
 
-        # Apply inputs ahead of the rising edge, or after the previous one
-        if inputs == AFTER_HOLD and slots:
-            change_ps = slots[-1].start_ps + AFTER_HOLD_PS
+        # Apply inputs ahead of the rising edge, after the previous one, or
+        # inside the setup and hold window only
+        if inputs == WINDOW:
+            if cycle.kind == "hold":
+                raise ValueError(f"{name}: cycle {index} stops the clock, which window timing does not allow")
+            if slots:
+                drive_inputs(slots[-1].start_ps + WINDOW_FLIP_PS, invert=1)
+            drive_inputs(start_ps - SETUP_PS)
         else:
-            change_ps = start_ps - DATA_LEAD_PS
-        if change_ps > start_ps - SETUP_PS:
-            raise ValueError(f"{name}: inputs of cycle {index} change inside the setup window")
-        drive("CE", state["CE"], change_ps)
-        drive("WE", state["WE"], change_ps)
-        for bit in range(ADDRESS_BITS):
-            drive(f"A{bit}", (state["address"] >> bit) & 1, change_ps)
-        for bit in range(WORD_BITS):
-            drive(f"D{bit}", (state["data"] >> bit) & 1, change_ps)
+            if inputs == AFTER_HOLD and slots:
+                change_ps = slots[-1].start_ps + AFTER_HOLD_PS
+            else:
+                change_ps = start_ps - DATA_LEAD_PS
+            if change_ps > start_ps - SETUP_PS:
+                raise ValueError(f"{name}: inputs of cycle {index} change inside the setup window")
+            drive_inputs(change_ps)
 
         # Clock the cycle
         last = index == len(cycles) - 1
         if cycle.kind != "hold":
             drive("CLK", 1, start_ps)
+            if inputs == WINDOW:
+                drive_inputs(start_ps + HOLD_PS, invert=1)
             if cycle.reset_ps is not None:
                 drive("RST_N", 0, start_ps + cycle.reset_ps[0])
             drive("CLK", 0, start_ps + HIGH_PS)
@@ -423,7 +452,14 @@ def describe(cycle):
 
 
 def timing_note(stimulus):
-    if stimulus.inputs == AFTER_HOLD:
+    if stimulus.inputs == WINDOW:
+        lines = [
+            f"# Inputs hold each cycle's level from {SETUP_PS / 1000:g} ns before its rising edge to "
+            f"{HOLD_PS / 1000:g} ns after it,",
+            "# between 50% points, and the opposite level elsewhere. The opposite level follows the next",
+            f"# cycle from {WINDOW_FLIP_PS / 1000:g} ns after each rising edge.",
+        ]
+    elif stimulus.inputs == AFTER_HOLD:
         lines = [
             f"# Inputs of each cycle change {AFTER_HOLD_PS / 1000:g} ns after the previous rising edge,",
             f"# those of the first {DATA_LEAD_PS / 1000:g} ns before its own.",

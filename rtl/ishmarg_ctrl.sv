@@ -23,6 +23,7 @@ module ishmarg_ctrl (
     logic write_access;
     logic write_clock;
     logic latch_open;
+    logic [15:0] data;
 
     // Reopen the input latches only once both enables are low
     // CLK low alone is not enough: with the macro's load on the enables,
@@ -37,12 +38,13 @@ module ishmarg_ctrl (
         .Y (latch_open)
     );
 
-    // Hold the request through the access
+    // Hold the request and data through the access
     always_latch begin
         if (latch_open) begin
             request <= CE & RST_N;
             write   <= WE;
             RA      <= A;
+            data    <= D;
         end
     end
 
@@ -81,6 +83,9 @@ module ishmarg_ctrl (
     end
 
     // Load write data in write cycles only
+    // The flip-flops take D from its latch, not from the pin, because the
+    // clock gate's delay adds to their hold time: at ss_cold a D that changed
+    // 0.3 ns after the rising edge was written.
     sg13g2_lgcp_1 write_clock_gate (
         .CLK  (CLK),
         .GATE (write_access),
@@ -91,7 +96,7 @@ module ishmarg_ctrl (
         if (!RST_N)
             WD <= '0;
         else
-            WD <= D;
+            WD <= data;
     end
 
     // Drive the sense slices

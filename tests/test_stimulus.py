@@ -14,9 +14,11 @@ from ishmarg import stimulus
 ROOT = Path(__file__).resolve().parents[1]
 STIM = ROOT / "benches" / "stim"
 CASES = Path(__file__).resolve().parent / "cases"
-BENCHES = ["patterns", "march", "access", "energy", "standby", "read_margin", "reset_write"]
+BENCHES = ["patterns", "march", "access", "energy", "standby", "read_margin", "reset_write", "timing"]
 LEAD_BENCHES = ["march", "access", "energy", "standby", "read_margin"]
 HOLD_BENCHES = ["patterns", "reset_write"]
+WINDOW_BENCHES = ["timing"]
+UNCHECKED_BENCHES = ["read_margin", "timing"]
 PINS = ["CLK", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(16)] + ["RST_N"]
 
 # Hand-made expectations, in picoseconds
@@ -28,6 +30,7 @@ PARAMETERS = {
     "standby": (1_260_000, 7),
     "read_margin": (70_000, 6),
     "reset_write": (180_000, 17),
+    "timing": (80_000, 7),
 }
 READ_COUNTS = {"patterns": 32, "march": 48, "access": 3, "energy": 8, "standby": 1, "reset_write": 15}
 
@@ -156,7 +159,7 @@ def test_committed_files_match_generator(tmp_path):
 
 def test_file_set_and_banner():
     for name in BENCHES:
-        expected = {".inc", ".cycles"} | ({".expect"} if name != "read_margin" else set())
+        expected = {".inc", ".cycles"} | ({".expect"} if name not in UNCHECKED_BENCHES else set())
         present = {suffix for suffix in (".inc", ".cycles", ".expect") if (STIM / f"{name}{suffix}").exists()}
         assert present == expected, name
         for suffix in present:
@@ -229,7 +232,7 @@ def test_inputs_follow_the_previous_rising_edge_by_400ps(name):
     print(f"{name}: {moved} input edges, each 400 ps after a rising edge")
 
 
-@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("name", [name for name in BENCHES if name not in WINDOW_BENCHES])
 def test_inputs_respect_setup_and_hold(name):
     # Setup 1.0 ns and hold 0.3 ns, taken between the 50% points of 100 ps ramps
     sources, _, _ = load(name)
@@ -438,6 +441,78 @@ def test_after_hold_timing_of_a_schedule():
     assert probe.edges["A1"] == [10_400]
     lead = stimulus.schedule("probe", cycles, inputs=stimulus.BEFORE_RISE)
     assert lead.edges["WE"] == [17_500, 27_500]
+
+
+def test_window_timing_of_a_schedule():
+    # Edges worked out by hand: each level holds from 1.0 ns before its rising
+    # edge to 0.3 ns after it, the opposite level elsewhere, flipping 4 ns in
+    cycles = [stimulus.idle(), stimulus.write(2, 0x00F0), stimulus.read(2)]
+    probe = stimulus.schedule("probe", cycles, inputs=stimulus.WINDOW)
+    assert probe.edges["WE"] == [10_300, 14_000, 19_000, 20_300, 24_000, 29_000, 30_300]
+    assert probe.edges["CE"] == [10_300, 14_000, 19_000, 20_300, 29_000, 30_300]
+    assert probe.edges["A1"] == [10_300, 14_000, 19_000, 20_300, 29_000, 30_300]
+    assert probe.edges["A0"] == [10_300, 19_000, 20_300, 29_000, 30_300]
+    assert probe.edges["D4"] == [10_300, 14_000, 19_000, 20_300, 24_000, 29_000, 30_300]
+    assert probe.edges["D0"] == [10_300, 19_000, 20_300, 24_000, 29_000, 30_300]
+    assert probe.edges["RST_N"] == [4_000]
+    assert probe.stop_ps == 40_000
+
+
+def test_window_timing_refuses_a_stopped_clock():
+    with pytest.raises(ValueError, match="window timing"):
+        stimulus.schedule("probe", [stimulus.idle(), stimulus.hold(0, 20)], checked=False, inputs=stimulus.WINDOW)
+
+
+def test_timing_cycle_inputs():
+    sources, _, _ = load("timing")
+    # (CE, WE, A, D) at each rising edge, D of reads worked out by hand
+    table = [
+        (0, 0, 0, 0x0000),
+        (1, 1, 6, 0xFFFF),
+        (1, 0, 6, 0x0000),
+        (1, 1, 3, 0x0000),
+        (1, 0, 3, 0xFFFF),
+        (1, 0, 12, 0x0000),
+        (1, 0, 9, 0xFFFF),
+    ]
+    got = [
+        (
+            level_at(sources["CE"], rise),
+            level_at(sources["WE"], rise),
+            word_at(sources, "A", 4, rise),
+            word_at(sources, "D", 16, rise),
+        )
+        for rise in rises(sources)
+    ]
+    assert got == table
+
+
+def test_timing_inputs_hold_only_inside_the_window():
+    sources, _, _ = load("timing")
+    starts = rises(sources)
+    assert starts == [10_000 + cycle * 10_000 for cycle in range(7)]
+    checked = 0
+    for pin in PINS:
+        if pin in ("CLK", "RST_N"):
+            continue
+        corners = sources[pin]
+        for cycle, rise in enumerate(starts):
+            level = level_at(corners, rise)
+            # Valid from the setup edge's end to the hold edge's start
+            for time in (rise - 900, rise, rise + 300):
+                assert level_at(corners, time) == level, f"{pin} at {time} ps"
+            # Opposite before the setup edge and after the hold edge
+            if cycle > 0:
+                assert level_at(corners, rise - 1_000) != level, f"{pin} misses setup at {rise} ps"
+            assert level_at(corners, rise + 400) != level, f"{pin} misses hold at {rise} ps"
+            if cycle + 1 < len(starts):
+                following = level_at(corners, starts[cycle + 1])
+                assert level_at(corners, rise + 4_100) != following, f"{pin} after {rise} ps"
+            checked += 1
+        allowed = {rise + offset for rise in starts for offset in (-1_000, 300, 4_000)}
+        for start, _ in edges(corners):
+            assert start in allowed, f"{pin} edge at {start} ps"
+    print(f"timing: {checked} windows of 1.3 ns checked")
 
 
 def test_read_before_write_is_refused():

@@ -55,3 +55,7 @@ Sizes tried on the same runs: latch NMOS 8/0.4 um gave an estimated 4.1 mV for 6
 ## Patterns run stopped at sf_cold
 
 The patterns run at sf_cold stopped at 282 ns with "Timestep too small" (2.5e-22 s) at the output of a NAND2 in the control logic, so it gave no figure. The runs at the four other corners read back with 0 errors. The same deck cut at 300 ns passed that point with rshunt = 1e12, with reltol 5e-4 and with trtol 3, so the stop is numerical, not a state of the circuit. The patterns bench now sets rshunt = 1e12, the cheapest of the three.
+
+## Write data lost when D changed at its hold time
+
+At ss_cold the write-data flip-flops, clocked through the clock gate (sg13g2_lgcp_1), took D after the rising edge, because the gate's delay added to their hold time. On the timing bench, where every input is valid only from 1.0 ns before to 0.3 ns after each rising edge, a 1 was written to row 6 while D fell 0.3 ns after the edge. WD0 was at 0 V 5 ns into the write, row 6 kept its 0 and the read that followed gave 1 error (timing at ss_cold on the earlier control logic). D now passes through a latch on the kept latch gate with A, CE and WE, closed through the high phase, and the gated flip-flops load from that latch. The same bench then read back with 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot (timing at each corner, one run each).
