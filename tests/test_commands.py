@@ -1,0 +1,73 @@
+"""The specification's make commands, dry run"""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def dry_run(*arguments):
+    """Return the exit status and output of make -n with these arguments."""
+    result = subprocess.run(["make", "-n", "--no-print-directory", *arguments], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def signoff_line(output, bench):
+    lines = [line for line in output.splitlines() if line.startswith("signoff sim") and f" {bench} " in line]
+    assert len(lines) == 1, output
+    return lines[0]
+
+
+def test_read_pattern_runs_the_process_at_the_point_given():
+    status, output = dry_run("read-pattern", "CORNER=ss", "VDD=1.08", "TEMP=-40")
+    assert status == 0, output
+    line = signoff_line(output, "patterns")
+    assert "--corner ss_cold --at vdd=1.08 --at temp=-40" in line
+    assert "25 minutes" in output
+    assert "build/sim/patterns/spec/patterns" in output
+
+
+def test_read_pattern_takes_each_process():
+    for process, corner in [("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot"), ("sf", "sf_cold"), ("fs", "fs_hot")]:
+        status, output = dry_run("read-pattern", f"CORNER={process}", "VDD=1.2", "TEMP=27")
+        assert status == 0, output
+        assert f"--corner {corner} --at vdd=1.2 --at temp=27" in signoff_line(output, "patterns")
+
+
+def test_unknown_process_stops_with_a_plain_message():
+    status, output = dry_run("read-pattern", "CORNER=nokit", "VDD=1.08", "TEMP=-40")
+    assert status != 0
+    assert "there is no process 'nokit'" in output
+
+
+def test_corner_name_is_not_a_process():
+    status, output = dry_run("read-pattern", "CORNER=ss_cold")
+    assert status != 0
+    assert "there is no process 'ss_cold'" in output
+
+
+def test_sa_offset_draws_the_seed():
+    status, output = dry_run("sa-offset", "SEED=7")
+    assert status == 0, output
+    line = signoff_line(output, "sa_offset")
+    assert "signoff/ishmarg_sa_slice.toml" in line
+    assert "--seed 7" in line
+    assert "ishmarg.draw" in output and "--seed 7" in output.splitlines()[-1]
+
+
+def test_pex_read_leaves_supply_to_the_corner():
+    status, output = dry_run("pex-read", "CORNER=ff", "TEMP=105")
+    assert status == 0, output
+    line = signoff_line(output, "read_margin")
+    assert "--corner ff_hot --at temp=105" in line
+    assert "vdd=" not in line
+
+
+def test_layout_target_runs_the_script():
+    status, output = dry_run("--always-make", "layout")
+    assert status == 0, output
+    assert "layout/ishmarg_sa_slice.tcl" in output
+    assert "doc/ishmarg_sa_slice.png" in output
