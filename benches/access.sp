@@ -79,6 +79,10 @@ end
 let tcq = t_q - t_rise
 let clk_se = t_se - t_fall
 let regeneration = t_out - t_se
+let clk_se_1_ns = 1e9*(t_se - t_fall)
+let se_out_1_ns = 1e9*(t_out - t_se)
+let out_q_1_ns = 1e9*(t_q - t_out)
+let tcq_1_ns = 1e9*(t_q - t_rise)
 
 * Read a 0 at the rising edge at 70 ns, after a read of 1
 let t_rise = -1
@@ -107,6 +111,10 @@ if (t_out < t_se) | (t_out > 80n)
   echo "access: no StrongARM output of slice 15 fell before 80 ns in the read of 0"
   let failed = failed + 1
 end
+let clk_se_0_ns = 1e9*(t_se - t_fall)
+let se_out_0_ns = 1e9*(t_out - t_se)
+let out_q_0_ns = 1e9*(t_q - t_out)
+let tcq_0_ns = 1e9*(t_q - t_rise)
 if t_q - t_rise > tcq
   let tcq = t_q - t_rise
 end
@@ -128,5 +136,13 @@ let regeneration_ns = 1e9*regeneration
 echo "tcq_ns = $&tcq_ns"
 echo "clk_se_ns = $&clk_se_ns"
 echo "regeneration_ns = $&regeneration_ns"
+echo "tcq_1_ns = $&tcq_1_ns"
+echo "clk_se_1_ns = $&clk_se_1_ns"
+echo "se_out_1_ns = $&se_out_1_ns"
+echo "out_q_1_ns = $&out_q_1_ns"
+echo "tcq_0_ns = $&tcq_0_ns"
+echo "clk_se_0_ns = $&clk_se_0_ns"
+echo "se_out_0_ns = $&se_out_0_ns"
+echo "out_q_0_ns = $&out_q_0_ns"
 .endc
 .end

@@ -53,7 +53,7 @@ cwd15 WD15 0 1f
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
-.save v(vdd) v(clk) v(xcol.vref) v(xcol.xsa.se) v(xcol.xsa.inp) v(xcol.xsa.inn)
+.save v(vdd) v(clk) v(xcol.vref) v(xcol.rbl) v(xcol.xsa.se) v(xcol.xsa.inp) v(xcol.xsa.inn)
 + v(xcol.xsa.tap) v(xcol.xsa.preg) v(q)
 .tran 0.1n {tstop} uic
 
@@ -97,6 +97,13 @@ let tap_to_precharge_ns = 1e9*(tpre - ttap)
 if failures gt 0
   quit 1
 end
+
+* Write the waveforms that the script checks for the sense window and overshoot
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt v(vdd) v(clk) v(xcol.xsa.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)
+echo "tse1 = $&tse1"
+echo "tse0 = $&tse0"
 echo "inp1 = $&inp1"
 echo "inn1 = $&inn1"
 echo "inp0 = $&inp0"

@@ -7,9 +7,9 @@ ishmarg sense slice input noise, static estimate
 
 * Integration time of the pair before the latch regenerates, taken from SE at half supply
 * to the outputs' common level at 70% of supply, where the latch PMOS turn on. A transient
-* of the slice alone with 5 mV at its input gave 200 ps at tt and 266 ps at ss_cold. The
+* of the slice alone with 5 mV at its input gave 190 ps at tt and 230 ps at ss_cold. The
 * shorter time is used because it gives the wider band.
-.param integration_ps = 200
+.param integration_ps = 190
 .csparam integration_ps = {integration_ps}
 .csparam cm_level = {cm_level}
 
@@ -41,7 +41,7 @@ vtapb tapb_source 0 0
 rtapb tapb_source xslice.tapb 1
 vse se_source 0 {vdd}
 rse se_source xslice.se 1
-* the delayed second tail still off, as at the start of evaluation: less tail current,
+* the second tail still off, as at the start of evaluation: less tail current,
 * less gain in the pair, more noise referred to the input than with both tails on
 vsed sed_source 0 0
 rsed sed_source xslice.sed 1

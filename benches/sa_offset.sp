@@ -2,120 +2,173 @@ ishmarg sense slice input offset
 
 .param vref_level = {0.85*vdd}
 .param span = 30m
-.param cycles = 61
-.param period = 10n
-.param sweep = {cycles*period}
+.param period = 6n
+.csparam period = {period}
+.csparam vref_level = {vref_level}
+.csparam span = {span}
 
-.option method=gear reltol=1e-4
+* Trapezoidal integration took 30% less CPU than gear here and gave the same trip points
+* within 1 uV; both need reltol 1e-4, since 1e-3 moved them by 0.4 mV.
+.option method=trap reltol=1e-4
 
 * supply, slice and Q load
 vdd VDD 0 {vdd}
 xslice RBL VREF PRE_N CLKS RDF Q VDD 0 ishmarg_sa_slice
 cq Q 0 20f
 
-* CLKS at 100 MHz, first falling edge at 6.1 ns
-vclks clks_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
+* CLKS high for 1 ns, then low for the 5 ns of the macro's low phase
+vclks clks_source 0 pulse(0 {vdd} 1n 100p 100p 0.9n {period})
 rclks clks_source CLKS 200
 
 * PRE_N leads CLKS by 100 ps, because CLKS comes through one more buffer
-vpre pre_source 0 pulse(0 {vdd} 0.9n 100p 100p 4.9n {period})
+vpre pre_source 0 pulse(0 {vdd} 0.9n 100p 100p 0.9n {period})
 rpre pre_source PRE_N 200
 
 * read flag set just after the first rising edge
 vrdf rdf_source 0 pwl(0 0 1.2n 0 1.3n {vdd})
 rrdf rdf_source RDF 200
 
-* VREF held, RBL ramped up across it and back down by span/(cycles-1) a cycle
+* VREF held, RBL set before each cycle by the search below
 vref vref_source 0 {vref_level}
 rref vref_source VREF 200
-vrbl rbl_source 0 pwl(0 {vref_level-span} 6n {vref_level-span}
-+ {6n+(cycles-1)*period} {vref_level+span} {6n+cycles*period} {vref_level+span}
-+ {6n+(2*cycles-1)*period} {vref_level-span})
+vrbl rbl_source 0 dc {vref_level}
 rrbl rbl_source RBL 200
 
-.save v(q) v(vdd) v(xslice.inp) v(xslice.inn) v(xslice.se)
-.tran 0.1n {1n+2*sweep}
+.save v(q) v(vdd) v(clks) v(xslice.inp) v(xslice.inn) v(xslice.se)
+.tran 0.25n 200n
 
 .control
-set num_threads=1
+let steps = 7
+let cycles_max = 3*steps + 4
+
+* Search both trip points in one run
+* The upward trip (search 0) is tested only after a decision of 0 and the downward trip
+* (search 1) only after a decision of 1, so each cycle serves the search that its
+* predecessor's decision fits. Cycle 0 has equal inputs; a cycle at one end of the span
+* sets the history when the fitting search has finished.
+let low = 0*vector(2)
+let high = 0*vector(2)
+let low[0] = -span
+let low[1] = -span
+let high[0] = span
+let high[1] = span
+let low_dv = 0*vector(2) - 1
+let high_dv = 0*vector(2) - 1
+let done = 0*vector(2)
+let search = -1
+let offset_level = 0
+let edge_margin = 1
+let equal_margin = -1
+let cycle = 0
+
+* Each cycle runs from its falling edge to 0.1 ns before the next rising edge,
+* where Q is read and the next input is set
+let t_stop = 6.9e-9
+stop when time > $&t_stop
 run
 let supply = v(vdd)[0]
+let half = 0.5*supply
 let level_high = 0.9*supply
 let level_low = 0.1*supply
-let threshold = 0.5*supply
-let cycles = 61
-let total = 2*cycles
-let decision = vector(total)
-let difference = vector(total)
-let failures = 0
-echo "sampling $&total decisions"
-
-* Sample INP - INN as SE rises, and Q 4 ns after the falling edge
-let k = 0
-while k lt total
-  let t_fall = 6.05e-9 + 10e-9*k
-  let t_decide = t_fall + 4e-9
+while cycle lt cycles_max
+  let t_fall = 2e-9 + period*cycle
+  let t_decide = t_fall + 4.9e-9
+  if cycle gt 0
+    delete all
+    stop when time > $&t_decide
+    resume
+  end
+  let t_edge = -1
+  meas tran t_edge when v(clks)=$&half fall=1 from=$&t_fall to=$&t_decide > /dev/null
+  let t_next = t_edge + 5e-9
   let t_se = -1
+  let t_se_end = -1
+  let se_again = -10
   let q_level = -10
-  meas tran t_se when v(xslice.se)=$&threshold rise=1 from=$&t_fall to=$&t_decide > /dev/null
+  meas tran t_se when v(xslice.se)=$&half rise=1 from=$&t_fall to=$&t_decide > /dev/null
+  meas tran t_se_end when v(xslice.se)=$&half fall=1 from=$&t_fall to=$&t_decide > /dev/null
   meas tran q_level find v(q) at=$&t_decide > /dev/null
-  * a low Q sits a little below 0 V, so only the sentinel counts as no measure
-  if t_se lt 0 or q_level lt -5
-    echo "error: no sense enable or no Q in cycle $&k"
-    let failures = failures + 1
-  else
-    meas tran inp_level find v(xslice.inp) at=$&t_se > /dev/null
-    meas tran inn_level find v(xslice.inn) at=$&t_se > /dev/null
-    let difference[k] = inp_level - inn_level
+  if t_edge lt 0 or t_se lt 0 or t_se_end lt t_se or q_level lt -5
+    echo "error: no sense-enable pulse ended before the next edge, or no Q, in cycle $&cycle"
+    quit 1
+  end
+  * Look for a second pulse from 20 ps after the first one ends, because the
+  * interpolated maximum at the crossing itself can read a hair above half supply
+  let t_after = t_se_end + 20e-12
+  meas tran se_again max v(xslice.se) from=$&t_after to=$&t_decide > /dev/null
+  if se_again gt half
+    echo "error: SE rose again after its pulse in cycle $&cycle"
+    quit 1
   end
   if q_level gt level_low and q_level lt level_high
-    echo "error: Q unresolved at $&q_level V in cycle $&k"
-    let failures = failures + 1
+    echo "error: Q unresolved at $&q_level V in cycle $&cycle"
+    quit 1
   end
-  let decision[k] = q_level gt threshold
-  let k = k + 1
+  meas tran inp_level find v(xslice.inp) at=$&t_se > /dev/null
+  meas tran inn_level find v(xslice.inn) at=$&t_se > /dev/null
+  let dv = inp_level - inn_level
+  let decision = q_level gt half
+  let to_edge = t_next - t_se_end
+  echo "cycle $&cycle: search $&search, offset $&offset_level V, dv $&dv V, decision $&decision"
+  if to_edge lt edge_margin
+    let edge_margin = to_edge
+  end
+
+  * Book the decision to the search that the cycle served
+  if search eq -1
+    let equal_margin = to_edge
+  end
+  if search ge 0
+    if decision
+      let high[search] = offset_level
+      let high_dv[search] = dv
+    else
+      let low[search] = offset_level
+      let low_dv[search] = dv
+    end
+    if high[search] - low[search] lt 2.1*span/2^steps
+      let done[search] = 1
+    end
+  end
+  if done[0] and done[1]
+    break
+  end
+
+  * Choose the next cycle's input
+  if done[decision]
+    let search = -2
+    let offset_level = (1 - 2*decision)*span
+  else
+    let search = decision
+    let offset_level = 0.5*(low[search] + high[search])
+  end
+  let rbl_level = vref_level + offset_level
+  alter vrbl dc = $&rbl_level
+  let cycle = cycle + 1
 end
-if failures gt 0
-  echo "error: $&failures failed cycles"
+if not (done[0] and done[1])
+  echo "error: the search found no two trip points in $&cycle cycles"
+  quit 1
+end
+if low_dv[0] lt -0.5 or high_dv[0] lt -0.5 or low_dv[1] lt -0.5 or high_dv[1] lt -0.5
+  echo "error: a trip point lies outside the span of $&span V"
   quit 1
 end
 
-* Find the single flip of each sweep
-let trip = vector(2)
-let direction = 0
-while direction lt 2
-  let first = direction*cycles
-  let expected_start = direction
-  let flips = 0
-  let flip_at = -1
-  let k = first + 1
-  while k lt first + cycles
-    if decision[k] ne decision[k-1]
-      let flips = flips + 1
-      let flip_at = k
-    end
-    let k = k + 1
-  end
-  if decision[first] ne expected_start or decision[first+cycles-1] eq expected_start
-    echo "error: no trip point in sweep $&direction (0 up, 1 down)"
-    quit 1
-  end
-  if flips ne 1
-    echo "error: $&flips flips in sweep $&direction (0 up, 1 down)"
-    quit 1
-  end
-  let trip[direction] = 500*(difference[flip_at-1] + difference[flip_at])
-  let direction = direction + 1
-end
-
-let trip_up_mv = trip[0]
-let trip_down_mv = trip[1]
+let trip_up_mv = 500*(low_dv[0] + high_dv[0])
+let trip_down_mv = 500*(low_dv[1] + high_dv[1])
 let offset_mv = 0.5*(trip_up_mv + trip_down_mv)
 let hysteresis_mv = trip_up_mv - trip_down_mv
+let se_end_to_edge_ns = 1e9*edge_margin
+let equal_se_end_to_edge_ns = 1e9*equal_margin
+let cycles = cycle + 1
+echo "cycles = $&cycles"
 echo "trip_up_mv = $&trip_up_mv"
 echo "trip_down_mv = $&trip_down_mv"
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
+echo "se_end_to_edge_ns = $&se_end_to_edge_ns"
+echo "equal_se_end_to_edge_ns = $&equal_se_end_to_edge_ns"
 rusage cputime
 .endc
 .end

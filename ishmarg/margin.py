@@ -8,11 +8,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 COLUMN_DECK = ROOT / "benches" / "read_margin.sp"
 OFFSET_DECK = ROOT / "benches" / "sa_offset.sp"
 NOISE_DECK = ROOT / "benches" / "sa_noise.sp"
 SIGMAS = 6
+WINDOW_COLUMNS = ["v(vdd)", "v(clk)", "v(xcol.xsa.se)", "v(xcol.rbl)", "v(xcol.vref)", "v(xcol.xsa.inp)", "v(xcol.xsa.inn)"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = r"^\.param\s+{name}\s*=.*$"
@@ -54,6 +57,101 @@ def systematic_offset(trip_up_mv, trip_down_mv):
 def worst_difference(inp1, inn1, inp0, inn0):
     """The smaller of RBL above VREF for a 1 and VREF above RBL for a 0, in the input nodes' unit."""
     return min(inp1 - inn1, inn0 - inp0)
+
+
+def read_waves(path, columns):
+    """Return the time vector and {column: vector} of an ngspice wrdata file with vector names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MarginError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MarginError(f"{path} is empty")
+    names = lines[0].split()
+    missing = [name for name in ["time", *columns] if name not in names]
+    if missing:
+        raise MarginError(f"{path} has no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MarginError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MarginError(f"{path} has no complete rows of {len(names)} values")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MarginError(f"{path} holds values that are not finite or times that run backwards")
+    return data[:, 0], {name: data[:, names.index(name)] for name in columns}
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level upwards (rising) or downwards, interpolated linearly."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sense_window(time, clk, se, supply, t_se):
+    """SE pulses and the time from the window's end to the next rising CLK edge, for the read sensed at t_se.
+
+    The read's low phase runs from the last CLK fall before t_se to the next CLK rise.
+    Returns (pulses, end_to_edge_ns); a window still open at the next edge gives a negative figure.
+    """
+    half = supply / 2
+    falls = crossings(time, clk, half, False)
+    rises = crossings(time, clk, half, True)
+    before = falls[falls <= t_se]
+    after = rises[rises > t_se]
+    if before.size == 0 or after.size == 0:
+        raise MarginError(f"no CLK fall before or rise after SE at {t_se * 1e9:.2f} ns")
+    start, edge = before[-1], after[0]
+    se_rises = crossings(time, se, half, True)
+    se_falls = crossings(time, se, half, False)
+    pulses = int(np.count_nonzero((se_rises >= start) & (se_rises < edge)))
+    ends = se_falls[(se_falls > start) & (se_falls <= edge)]
+    if pulses == 0:
+        raise MarginError(f"no SE pulse between {start * 1e9:.2f} ns and {edge * 1e9:.2f} ns")
+    if ends.size == 0 or se[np.searchsorted(time, edge) - 1] > half:
+        return pulses, 1e9 * (start - edge)
+    return pulses, 1e9 * (edge - ends[-1])
+
+
+def overshoot(time, supply_wave, nodes, start, stop):
+    """Highest excursion of any of nodes above the supply between start and stop, in mV."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MarginError(f"no samples between {start * 1e9:.2f} ns and {stop * 1e9:.2f} ns")
+    return 1e3 * max(float(np.max(node[window] - supply_wave[window])) for node in nodes)
+
+
+def window_figures(path, sense_times):
+    """Per read sensed at sense_times: (SE pulses, window end to next edge in ns, overshoot in mV)."""
+    time, waves = read_waves(path, WINDOW_COLUMNS)
+    supply = float(np.max(waves["v(vdd)"]))
+    half = supply / 2
+    rises = crossings(time, waves["v(clk)"], half, True)
+    falls = crossings(time, waves["v(clk)"], half, False)
+    nodes = [waves[name] for name in WINDOW_COLUMNS[3:]]
+    figures = []
+    for t_se in sense_times:
+        pulses, edge = sense_window(time, waves["v(clk)"], waves["v(xcol.xsa.se)"], supply, t_se)
+        # Evaluation is the high phase that ends at the read's falling edge
+        fall = falls[falls <= t_se][-1]
+        earlier = rises[rises < fall]
+        if earlier.size == 0:
+            raise MarginError(f"no CLK rise before the fall at {fall * 1e9:.2f} ns")
+        figures.append((pulses, edge, overshoot(time, waves["v(vdd)"], nodes, earlier[-1], fall)))
+    return figures
+
+
+def worst_window(figures):
+    """The shortest window end to edge and the highest overshoot; any read without exactly one pulse fails."""
+    if not figures:
+        raise MarginError("no reads to judge")
+    for index, (pulses, _, _) in enumerate(figures):
+        if pulses != 1:
+            raise MarginError(f"{pulses} SE pulses in measured read {index}, not one")
+    return min(edge for _, edge, _ in figures), max(high for _, _, high in figures)
 
 
 def assemble(deck, header, netlist, params=None):
@@ -100,13 +198,20 @@ def main(argv=None):
         offset_sigma_mv = float(environment["offset_sigma_mv"])
 
         # Read 1, 0, 1, 0 through the column
-        column = simulate(COLUMN_DECK, ["inp1", "inn1", "inp0", "inn0", "vref_se", "tap_to_precharge_ns"],
-                          workdir, header, netlist)
+        column = simulate(COLUMN_DECK, ["tse1", "tse0", "inp1", "inn1", "inp0", "inn0", "vref_se",
+                                        "tap_to_precharge_ns"], workdir, header, netlist)
         dv_mv = 1e3 * worst_difference(column["inp1"], column["inn1"], column["inp0"], column["inn0"])
 
+        # One SE pulse in each measured read, ended before the next edge, no overshoot
+        print("margin: checking the sense windows", flush=True)
+        windows = window_figures(workdir / "window.txt", [column["tse1"], column["tse0"]])
+        for bit, (pulses, edge, high) in zip((1, 0), windows):
+            print(f"se_pulses_read{bit} = {pulses}", flush=True)
+        end_to_edge_ns, overshoot_mv = worst_window(windows)
+
         # Systematic offset of the nominal slice at VREF's level, ramped both ways
-        offset = simulate(OFFSET_DECK, ["trip_up_mv", "trip_down_mv"], workdir, header, netlist,
-                          {"vref_level": column["vref_se"]})
+        offset = simulate(OFFSET_DECK, ["trip_up_mv", "trip_down_mv", "equal_se_end_to_edge_ns"], workdir,
+                          header, netlist, {"vref_level": column["vref_se"]})
         offset_mv = systematic_offset(offset["trip_up_mv"], offset["trip_down_mv"])
 
         # Noise of a static copy at the start of evaluation
@@ -119,6 +224,9 @@ def main(argv=None):
 
     print(f"vref_se_mv = {1e3 * column['vref_se']:.2f}")
     print(f"tap_to_precharge_ns = {column['tap_to_precharge_ns']:.4f}")
+    print(f"se_end_to_edge_ns = {end_to_edge_ns:.3f}")
+    print(f"overshoot_mv = {overshoot_mv:.2f}")
+    print(f"equal_se_end_to_edge_ns = {offset['equal_se_end_to_edge_ns']:.3f}")
     print(f"dv_mv = {dv_mv:.2f}")
     print(f"trip_up_mv = {offset['trip_up_mv']:.2f}")
     print(f"trip_down_mv = {offset['trip_down_mv']:.2f}")

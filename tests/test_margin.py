@@ -3,6 +3,7 @@
 import os
 import stat
 
+import numpy as np
 import pytest
 
 from ishmarg import margin
@@ -130,3 +131,102 @@ def test_main_outside_signoff(monkeypatch, capsys):
     assert margin.main([]) == 2
     assert "signoff" in capsys.readouterr().err
 
+
+
+# Sense window and overshoot
+def write_waves(path, time, columns):
+    names = ["time", *margin.WINDOW_COLUMNS]
+    rows = [" ".join(names)]
+    for k, t in enumerate(time):
+        rows.append(" ".join(f"{value:.6e}" for value in [t, *(columns[name][k] for name in margin.WINDOW_COLUMNS)]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def square(time, edges, start_high=False, high=1.2):
+    """A wave that toggles at each time in edges, with 10 ps ramps."""
+    level = np.full_like(time, high if start_high else 0.0)
+    state = start_high
+    for edge in edges:
+        state = not state
+        ramp = np.clip((time - edge) / 10e-12 + 0.5, 0, 1)
+        level = level + (ramp if state else -ramp) * high
+    return level
+
+
+def two_reads(tmp_path, se_edges, rbl_bump=0.0):
+    """CLK high 1-5 ns, 10-15 ns and from 20 ns, reads sensed after the falls at 5 and 15 ns."""
+    time = np.arange(0, 22e-9, 5e-12)
+    clk = square(time, [1e-9, 5e-9, 10e-9, 15e-9, 20e-9])
+    se = square(time, se_edges)
+    supply = np.full_like(time, 1.2)
+    rbl = supply - 0.1 + rbl_bump * ((time > 11e-9) & (time < 12e-9))
+    columns = {"v(vdd)": supply, "v(clk)": clk, "v(xcol.xsa.se)": se, "v(xcol.rbl)": rbl,
+               "v(xcol.vref)": supply - 0.05, "v(xcol.xsa.inp)": supply - 0.1, "v(xcol.xsa.inn)": supply - 0.05}
+    path = tmp_path / "window.txt"
+    write_waves(path, time, columns)
+    return path
+
+
+def test_window_known_answer(tmp_path):
+    # SE 5.3-6.3 ns ends 3.7 ns before the rise at 10 ns
+    path = two_reads(tmp_path, [5.3e-9, 6.3e-9, 15.3e-9, 16.0e-9])
+    figures = margin.window_figures(path, [5.3e-9])
+    assert figures[0][0] == 1
+    assert figures[0][1] == pytest.approx(3.7, abs=0.01)
+    assert figures[0][2] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_window_counts_a_second_pulse(tmp_path):
+    path = two_reads(tmp_path, [5.3e-9, 6.3e-9, 7.0e-9, 7.5e-9])
+    figures = margin.window_figures(path, [5.3e-9])
+    assert figures[0][0] == 2
+    with pytest.raises(margin.MarginError, match="2 SE pulses"):
+        margin.worst_window(figures)
+
+
+def test_window_open_at_the_edge_is_negative(tmp_path):
+    # SE rises at 5.3 ns and is still high when CLK rises at 10 ns
+    path = two_reads(tmp_path, [5.3e-9, 10.2e-9])
+    pulses, edge, _ = margin.window_figures(path, [5.3e-9])[0]
+    assert pulses == 1
+    assert edge < 0
+
+
+def test_overshoot_known_answer(tmp_path):
+    # RBL rises 30 mV above VDD between 11 and 12 ns, inside the high phase 10-15 ns
+    path = two_reads(tmp_path, [5.3e-9, 6.3e-9, 15.3e-9, 16.3e-9], rbl_bump=0.13)
+    figures = margin.window_figures(path, [5.3e-9, 15.3e-9])
+    assert figures[0][2] == pytest.approx(-50.0, abs=0.1)
+    assert figures[1][2] == pytest.approx(30.0, abs=0.1)
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ([(1, 3.0, 5.0), (1, 2.5, -10.0)], (2.5, 5.0)),
+    ([(1, 2.5, -10.0), (1, 3.0, 5.0)], (2.5, 5.0)),
+])
+def test_worst_window_in_both_orders(figures, expected):
+    assert margin.worst_window(figures) == pytest.approx(expected)
+
+
+def test_window_without_pulse_fails(tmp_path):
+    path = two_reads(tmp_path, [])
+    with pytest.raises(margin.MarginError, match="no SE pulse"):
+        margin.window_figures(path, [5.3e-9])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(vdd)\n0 1.2\n1e-9 1.2\n",
+    "time v(vdd) v(clk) v(xcol.xsa.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)\n0 1.2 x 0 1 1 1 1\n",
+    "time v(vdd) v(clk) v(xcol.xsa.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)\n0 1.2 0 0 1 1 1\n",
+])
+def test_window_garbled_input_fails(tmp_path, text):
+    path = tmp_path / "window.txt"
+    path.write_text(text)
+    with pytest.raises(margin.MarginError):
+        margin.window_figures(path, [5.3e-9])
+
+
+def test_window_missing_file_fails(tmp_path):
+    with pytest.raises(margin.MarginError):
+        margin.window_figures(tmp_path / "none.txt", [5.3e-9])
