@@ -41,7 +41,7 @@ build/xschem/%.spice: xschem/%.sch
 stim: setup
 	$(PYTHON) -m ishmarg.stimulus benches/stim
 
-build: setup netlists ctrl
+build: setup netlists ctrl layout
 
 test: build
 	$(PYTHON) -m pytest -q

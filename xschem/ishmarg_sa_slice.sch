@@ -516,82 +516,3 @@ C {lab_pin.sym} 340 3580 0 0 {name=l326 sig_type=std_logic lab=PREGB}
 C {lab_pin.sym} 380 3610 0 1 {name=l327 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 3580 0 1 {name=l328 sig_type=std_logic lab=VSS}
 T {precharge on after isolation} 300 3625 0 0 0.2 0.2 {}
-T {Estimated wire loads, removed once the slice is drawn} -900 3880 0 0 0.3 0.3 {}
-C {capa.sym} -900 3960 0 0 {name=CWTAPB m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} -900 3930 0 1 {name=l329 sig_type=std_logic lab=TAPB}
-C {lab_pin.sym} -900 3990 0 1 {name=l330 sig_type=std_logic lab=VSS}
-C {capa.sym} -600 3960 0 0 {name=CWTAP m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -600 3930 0 1 {name=l331 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} -600 3990 0 1 {name=l332 sig_type=std_logic lab=VSS}
-C {capa.sym} -300 3960 0 0 {name=CWPREG m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -300 3930 0 1 {name=l333 sig_type=std_logic lab=PREG}
-C {lab_pin.sym} -300 3990 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 3960 0 0 {name=CWSE m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3930 0 1 {name=l335 sig_type=std_logic lab=SE}
-C {lab_pin.sym} 0 3990 0 1 {name=l336 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 3960 0 0 {name=CWQ m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 3930 0 1 {name=l337 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 300 3990 0 1 {name=l338 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 3960 0 0 {name=CWINP m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 3930 0 1 {name=l339 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 600 3990 0 1 {name=l340 sig_type=std_logic lab=VSS}
-C {capa.sym} 900 3960 0 0 {name=CWINN m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3930 0 1 {name=l341 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 900 3990 0 1 {name=l342 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 3960 0 0 {name=CWRBL m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 3930 0 1 {name=l343 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 1200 3990 0 1 {name=l344 sig_type=std_logic lab=VSS}
-C {capa.sym} -900 4120 0 0 {name=CWVREF m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -900 4090 0 1 {name=l345 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} -900 4150 0 1 {name=l346 sig_type=std_logic lab=VSS}
-C {capa.sym} -600 4120 0 0 {name=CWXP m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -600 4090 0 1 {name=l347 sig_type=std_logic lab=XP}
-C {lab_pin.sym} -600 4150 0 1 {name=l348 sig_type=std_logic lab=VSS}
-C {capa.sym} -300 4120 0 0 {name=CWXN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -300 4090 0 1 {name=l349 sig_type=std_logic lab=XN}
-C {lab_pin.sym} -300 4150 0 1 {name=l350 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 4120 0 0 {name=CWOUTP m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 4090 0 1 {name=l351 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 4150 0 1 {name=l352 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 4120 0 0 {name=CWOUTN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 4090 0 1 {name=l353 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 300 4150 0 1 {name=l354 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 4120 0 0 {name=CWTAIL m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 4090 0 1 {name=l355 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 600 4150 0 1 {name=l356 sig_type=std_logic lab=VSS}
-C {capa.sym} 900 4120 0 0 {name=CWSED m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 4090 0 1 {name=l357 sig_type=std_logic lab=SED}
-C {lab_pin.sym} 900 4150 0 1 {name=l358 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 4120 0 0 {name=CWSEB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 4090 0 1 {name=l359 sig_type=std_logic lab=SEB}
-C {lab_pin.sym} 1200 4150 0 1 {name=l360 sig_type=std_logic lab=VSS}
-C {capa.sym} -900 4280 0 0 {name=CWXDET m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -900 4250 0 1 {name=l361 sig_type=std_logic lab=XDET}
-C {lab_pin.sym} -900 4310 0 1 {name=l362 sig_type=std_logic lab=VSS}
-C {capa.sym} -600 4280 0 0 {name=CWSEDB m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -600 4250 0 1 {name=l363 sig_type=std_logic lab=SEDB}
-C {lab_pin.sym} -600 4310 0 1 {name=l364 sig_type=std_logic lab=VSS}
-C {capa.sym} -300 4280 0 0 {name=CWDN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -300 4250 0 1 {name=l365 sig_type=std_logic lab=DN}
-C {lab_pin.sym} -300 4310 0 1 {name=l366 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 4280 0 0 {name=CWDP m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 4250 0 1 {name=l367 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 0 4310 0 1 {name=l368 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 4280 0 0 {name=CWDONEB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 4250 0 1 {name=l369 sig_type=std_logic lab=DONEB}
-C {lab_pin.sym} 300 4310 0 1 {name=l370 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 4280 0 0 {name=CWWOFF m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 4250 0 1 {name=l371 sig_type=std_logic lab=WOFF}
-C {lab_pin.sym} 600 4310 0 1 {name=l372 sig_type=std_logic lab=VSS}
-C {capa.sym} 900 4280 0 0 {name=CWPREGB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 4250 0 1 {name=l373 sig_type=std_logic lab=PREGB}
-C {lab_pin.sym} 900 4310 0 1 {name=l374 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 4280 0 0 {name=CWCLKS m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 4250 0 1 {name=l375 sig_type=std_logic lab=CLKS}
-C {lab_pin.sym} 1200 4310 0 1 {name=l376 sig_type=std_logic lab=VSS}
-C {capa.sym} -900 4440 0 0 {name=CWRDF m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -900 4410 0 1 {name=l377 sig_type=std_logic lab=RDF}
-C {lab_pin.sym} -900 4470 0 1 {name=l378 sig_type=std_logic lab=VSS}
-C {capa.sym} -600 4440 0 0 {name=CWPREN m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -600 4410 0 1 {name=l379 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} -600 4470 0 1 {name=l380 sig_type=std_logic lab=VSS}

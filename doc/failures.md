@@ -59,3 +59,35 @@ The patterns run at sf_cold stopped at 282 ns with "Timestep too small" (2.5e-22
 ## Write data lost when D changed at its hold time
 
 At ss_cold the write-data flip-flops, clocked through the clock gate (sg13g2_lgcp_1), took D after the rising edge, because the gate's delay added to their hold time. On the timing bench, where every input is valid only from 1.0 ns before to 0.3 ns after each rising edge, a 1 was written to row 6 while D fell 0.3 ns after the edge. WD0 was at 0 V 5 ns into the write, row 6 kept its 0 and the read that followed gave 1 error (timing at ss_cold on the earlier control logic). D now passes through a latch on the kept latch gate with A, CE and WE, closed through the high phase, and the gated flip-flops load from that latch. The same bench then read back with 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot (timing at each corner, one run each).
+
+## Trapezoidal integration stopped the macro runs
+
+To cut CI time, the access bench at tt was run with trapezoidal integration and a 1 ns largest step: 150 s of CPU against 203 s with gear, and the same access time within 0.5 ps. The patterns bench with the same options then stopped at tt, ss_cold and ff_hot with "Timestep too small" at node CLK, and read back with 0 errors at sf_cold and fs_hot (patterns at each corner, one run each, on the slice of that hour). The macro benches keep gear.
+
+## Offset from the halved latch NMOS
+
+With the latch NMOS at 2/0.4 um and the pair at 6/0.7 um, the completion-ended slice gave 5.59 and 5.70 mV of offset sigma over 40 samples at tt (sa_offset, two runs). Turning mismatch off one device at a time split it into 2.32 mV from the pair, about 5.0 mV from the latch NMOS (which reached the input at 0.64 to 0.69 of their threshold step) and 1.32 mV from the rest. A first tail of 0.15 um lowered the latch NMOS's reach to 0.31 but cost 0.4 ns of access at ss_cold. Latch NMOS of 8/0.3 um gave 4.10 mV. A 10/0.7 um pair with 82 fF input capacitors (twice its gate capacitance) and a 2.5/0.5 um first tail then gave 3.96 mV (sa_offset at tt, 40 samples, schematic with estimated wiring), and was 66 ps faster at ss_cold. The latch NMOS stay at 8/0.3 um, not halved.
+
+## Second tail too late with a PMOS detector
+
+The second tail's gate first took XP and XN on PMOS inputs, which trip only once X has fallen below VDD less a PMOS threshold, about 0.45 V at ss_cold. The second tail then turned on 370 to 450 ps after SE, and regeneration ran on the weak first tail. A ratioed NMOS detector on XP and XN, loaded by a PMOS gated by SEB and followed by an inverter and NOR(SEB, SEDB), fires about 260 ps after SE. A single detector stack gave 3.2 mV of systematic offset, because it loads XP and XN unequally; two mirrored stacks bring it to 0.24 mV, the offset search's resolution.
+
+## Q glitch with the pull-up driven from OUTN
+
+Driving the Q pull-up straight from OUTN, to make the read-1 path as short as the read-0 path, glitched Q: with 5 mV of input at tt both StrongARM outputs dipped below half supply in their common-mode fall, which turned the pull-up on in a read of 0. The path through DN and DNB stays, and the latch PMOS (3/0.2 um) and the output inverters' PMOS (1.5 um) were widened so that only one output inverter trips. The read-1 path is 19 ps longer than the read-0 path at ss_cold (access at ss_cold).
+
+## Completion bit not cleared at 0.9 V
+
+At ss, 0.9 V, 27 C the completion bit's DONEB node, pulled up by a 0.15/0.3 um PMOS into about 8 fF, did not clear within a 1 ns high phase, so SE never rose in the next read. DONEB's pull-up became 0.3/0.13 um, with wider set stacks and latch reset devices. A read of equal inputs then ends its window 1.3 ns before the next rising edge at that point (read_margin at ss_cold, 0.9 V, 27 C).
+
+## Offset search counted its own pulse twice
+
+In one mismatch sample the offset bench took the interpolated peak of SE, measured exactly as SE fell, as a second pulse. The search for a second pulse now starts 20 ps after the first one ends.
+
+## Offset search tolerance
+
+The trip points moved by 0.4 mV between reltol 1e-3 and 1e-4. At 1e-4, gear and trapezoidal integration agreed within 1 uV, and trapezoidal took 30% less CPU, so the offset bench runs trapezoidal integration at reltol 1e-4.
+
+## Read energy, second attempt
+
+The completion-ended slice (window about 1 ns, second tail off with SE, no delay chain, latch NMOS 8/0.3 um) read at 9.56 pJ at tt (energy at tt, on the slice before its final pair and capacitor sizes), against 8.26 pJ for the first slice. A run of the final slice alone on separate supplies, outside the benches, took about 0.55 pJ a read: 198 fJ in the StrongARM and its reset, 72 fJ for SE, 70 fJ for the TAP window, 54 fJ of precharge, 47 fJ in the second tail's gate, 45 fJ in the output stage, 41 fJ in the completion bit and 27 fJ in the precharge gating. Sixteen slices alone come to about 9 pJ, so the 4 pJ row is out of reach with sixteen StrongARM slices of this kind. This is the second of three recorded attempts.
