@@ -5,9 +5,9 @@ set outdir [file normalize [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOU
 
 # Device table: type, total w, l, drawn fingers, drain, gate, source
 # A capacitor (type c) lists its top plate as drain. MINP and MINN are
-# drawn with an even finger count so that they can share one centroid,
-# and MLNP and MLNN with two wide fingers so that both fit one row; LVS
-# compares the total width.
+# drawn with four fingers each in one strip so that they share one
+# centroid, and MLNP and MLNN with two wide fingers so that both fit one
+# row; LVS compares the total width.
 set devices {
     MPRE    p 2    0.13 2  RBL   PREG  VDD
     MPREF   p 2    0.13 2  VREF  PREG  VDD
@@ -15,15 +15,15 @@ set devices {
     MPPASS  p 2    0.13 1  INP   TAPB  RBL
     MNTAP   n 1    0.13 1  VREF  TAP   INN
     MPTAP   p 2    0.13 1  INN   TAPB  VREF
-    CINP    c 4.5  7.2  1  INP   -     VSS
-    CINN    c 4.5  7.2  1  INN   -     VSS
-    MINP    n 6    0.7  2  XP    INP   TAIL
-    MINN    n 6    0.7  2  XN    INN   TAIL
+    CINP    c 4.5  12   1  INP   -     VSS
+    CINN    c 4.5  12   1  INN   -     VSS
+    MINP    n 10   0.7  4  XP    INP   TAIL
+    MINN    n 10   0.7  4  XN    INN   TAIL
     MLNP    n 8    0.3  2  OUTN  OUTP  XP
     MLNN    n 8    0.3  2  OUTP  OUTN  XN
     MLPP    p 3    0.2  2  OUTN  OUTP  VDD
     MLPN    p 3    0.2  2  OUTP  OUTN  VDD
-    MTAIL   n 1    0.5  1  TAIL  SE    VSS
+    MTAIL   n 2.5  0.5  1  TAIL  SE    VSS
     MTAILD  n 4    0.13 2  TAIL  SED   VSS
     MRON    p 1    0.13 1  OUTN  SE    VDD
     MROP    p 1    0.13 1  OUTP  SE    VDD
@@ -109,18 +109,18 @@ set rows {
     GATEN   n  {{MON1 0.50 0} {{MON2 MON3 MON4} + 0} {{MHN1 MHN2 MHN3} + 0}}
     GATEP   p  {{{MOP2 MOP3 MOP4} 0.50 1} {{MHP0 MHP1 MHP2 MHP3} + 1}}
     DONEN   n  {{MTN 0.50 0} {{MSN2 MSN1 MSN1 MSN2} + 1} {{MDFN MDIN} + 0}}
-    DONEP   p  {{MTP 0.50 0} {MSP2 + 0} {MDFP + 0} {MDIP + 0}}
+    DONEP   p  {{{MTP MSP2} 0.50 0} {MSP1 + 0} {MDFP + 0} {MDIP + 0}}
     DETECTN n  {{MBP1N 0.50 0} {{MCLR1 MCLR2} + 0} {{MCN2 MCN1 MCN3 MCN4} + 1}}
-    TAPBP   p  {{MSP1 0.50 0} {{MWP1 MWP2 MWP2 MWP1} + 1} {{MBN1P MBP1P} + 0}}
-    TAPBN   n  {{{MWN1 MWN2} 0.50 1} {MSDN1 + 0} {MBN1N + 0} {MEN + 0}}
-    SEP     p  {{MXIP 0.50 0} {{MSDP1 MSDP2} + 1} {MEP + 1} {MXDP + 0}}
+    TAPBP   p  {{MBN1P 0.50 0} {{MWP1 MWP2 MWP2 MWP1} + 1} {MBP1P + 0}}
+    TAPBN   n  {{MSDN1 0.50 0} {MBN1N + 0} {{MWN1 MWN2} + 1} {MEN + 0}}
+    SEP     p  {{MXIP 0.50 0} {MEP + 1} {MXDP + 0} {{MSDP1 MSDP2} + 1}}
     SEN     n  {{{MXDN2 MXDN1 MXDN3 MXDN4} 0.50 1} {MXIN + 0} {MSDN2 + 0}}
-    RESETP  p  {{MRXP 0.90 1} {MRON 1.95 1} {MROP 3.24 0} {MRXN 4.29 0}}
+    RESETP  p  {{MRXP 0.90 1} {MRON 1.95 0} {MROP 3.24 1} {MRXN 4.29 0}}
     LATCHP  p  {{MLPP 1.30 1} {MLPN 3.24 1}}
     TAILN   n  {{MTAIL 0.80 0} {MTAILD 3.40 1}}
-    LATCHN  n  {{MLNP 1.00 0} {MLNN 3.34 0}}
+    LATCHN  n  {{MLNP 0.77 0} {MLNN 3.57 0}}
     PAIR    n  {}
-    PASSN   n  {{MNPASS 1.80 1} {MNTAP 3.39 0}}
+    PASSN   n  {{MNPASS 1.90 1} {MNTAP 3.29 0}}
     PASSP   p  {{MPPASS 1.80 0} {MPTAP 3.39 1}}
     PRECHP  p  {{MPRE 1.20 1} {MPREF 3.48 1}}
     TOP     n  {}
@@ -137,13 +137,13 @@ set channels {
     GATEP   {{RDF} {DONEB} {TAP DONE} {DN PRE_N} {SEB} {DP} {SEM}}
     DONEN   {{TAPB} {DONEB} {TAP DONE} {SEB}}
     DONEP   {{DONEB} {DONE} {TAPB} {DP}}
-    DETECTN {{OUTP} {OUTN} {SEB DP} {DN} {CLKS} {TAP} {WM} {TAPB}}
-    TAPBP   {{WOFF OUTP} {OUTN} {TAPB} {CLKS} {SED} {DN} {SE}}
-    TAPBN   {{CLKS} {SEDB} {SEB} {XDET} {WOFF SED} {OUTN} {SE}}
+    DETECTN {{CLKS} {OUTP} {OUTN} {DN} {DP} {TAP} {WM} {TAPB}}
+    TAPBP   {{WOFF OUTP} {OUTN} {CLKS} {TAPB} {SED} {DN} {SE}}
+    TAPBN   {{CLKS} {SEB} {SEDB} {OUTN OUTP} {WOFF} {XDET} {SED} {SE}}
     SEP     {{SEB} {XDET SEDB} {SED}}
     SEN     {{XDET SEDB} {OUTP} {XN} {XP} {OUTN}}
     RESETP  {{SE} {OUTN OUTP}}
-    LATCHP  {{OUTP} {OUTN} {TAIL}}
+    LATCHP  {{OUTN} {TAIL} {OUTP}}
     TAILN   {{SED} {SE} {XP XN} {OUTN OUTP}}
     LATCHN  {{OUTP} {OUTN} {XP XN}}
     PAIR    {{INP INN} {RBL VREF}}
@@ -166,6 +166,7 @@ set risers {
     {SE    2.00 BOTTOM TAILN}
     {SE    4.00 BOTTOM TAILN}
     {SED   5.80 BOTTOM TAILN}
+    {SED   0.20 TAILN TAILN}
     {INP   0.65}
     {INN   5.35}
     {RBL   2.00 PAIR PASSP}
@@ -177,13 +178,14 @@ set risers {
     {XDET  0.65 TAPBN SEN}
     {PREGB 1.10 QP GATEN}
     {SEB   1.10 GATEP SEP}
+    {SEB   4.90 TAPBN SEP}
     {DNB   1.55 QP QN}
     {RDF   1.55 DRIVEP GATEP}
     {DP    2.00 QN DETECTN}
     {PRE_N 3.45 QN GATEP}
     {DONEB 5.35 GATEN DONEP}
     {DONE  4.45 GATEP DONEP}
-    {CLKS  4.90 DETECTN TAPBN}
+    {CLKS  5.35 DETECTN TAPBN}
     {SEDB  5.35 TAPBN SEN}
 }
 
@@ -555,10 +557,12 @@ dict for {key xs} $landings {
 }
 if {[llength $crossings]} { error [join $crossings \n] }
 
-# Input pair, fingers top to bottom A B B A
-# MINP takes the outer fingers and MINN the inner ones, so both share
-# one centroid. XP, TAIL and XN leave downward on Metal2 bars, INP from
-# the left gate ends and INN from the right ones upward.
+# Input pair, fingers top to bottom A A B B B B A A
+# MINP takes the outer fingers and MINN the inner ones, so both share one
+# centroid. TAIL takes the odd contacts, so XP and XN each own two inner
+# drains of equal area. XP, TAIL and XN leave downward on Metal2 bars, INP
+# from the left gate ends and INN from the right ones upward; the XP and
+# XN bars, and the INP and INN bars, run equally far.
 set pair_row_below [row_below PAIR]
 findlabel PAIR/D0
 lassign [box values] sx s0y
@@ -571,25 +575,27 @@ set left_pad [expr {$px0 + ($px1 - $right_pad)}]
 set index [lsearch -exact $devices MINP]
 set pair_l [lindex $devices [expr {$index+3}]]
 set pitch [expr {$pair_l + 0.38}]
-set strip_nets {XP TAIL XN TAIL XP}
-set bar_x [dict create XP 2.40 TAIL 3.00 XN 3.60]
-for {set i 0} {$i < 5} {incr i} {
+set strip_nets {TAIL XP TAIL XN TAIL XN TAIL XP TAIL}
+set bar_x [dict create XP 2.55 TAIL 3.00 XN 3.45]
+for {set i 0} {$i < [llength $strip_nets]} {incr i} {
     set net [lindex $strip_nets $i]
     via via1 [dict get $bar_x $net] [expr {$s0y - $i*$pitch}] h v
 }
 foreach net {XP TAIL XN} {
     set bx [dict get $bar_x $net]
     set ty [track_of $net [expr {$net eq "TAIL" ? "LATCHP" : $pair_row_below}]]
-    set top_strip [expr {$s0y - [lsearch -exact $strip_nets $net]*$pitch}]
+    set first [lsearch -exact $strip_nets $net]
+    if {$net ne "TAIL"} { set first [lsearch -exact $strip_nets XP] }
+    set top_strip [expr {$s0y - $first*$pitch}]
     paint_rect metal2 [expr {$bx-0.11}] $ty [expr {$bx+0.11}] $top_strip
-    via via2 $bx $ty h h
+    via via2 $bx $ty v h
     reach $net [expr {$net eq "TAIL" ? "LATCHP" : $pair_row_below}] $bx
 }
-foreach {finger side} {0 left 3 left 1 right 2 right} {
+foreach {finger side} {0 left 1 left 6 left 7 left 2 right 3 right 4 right 5 right} {
     set gx [expr {$side eq "left" ? $left_pad : $right_pad}]
     via via1 $gx [expr {$g0y - $finger*$pitch}] v v
 }
-foreach {side net lowest} {left INP 3 right INN 2} {
+foreach {side net lowest} {left INP 7 right INN 7} {
     set gx [expr {$side eq "left" ? $left_pad : $right_pad}]
     set ty [track_of $net PAIR]
     paint_rect metal2 [expr {$gx-0.11}] [expr {$g0y - $lowest*$pitch}] [expr {$gx+0.11}] $ty
@@ -662,6 +668,21 @@ foreach layer {metal2 metal3 metal4} {
 paint_rect metal5 0.0 [expr {$top_rail-0.25}] [expr {$stack_x+0.25}] [expr {$top_rail+0.25}]
 paint_rect metal5 0.0 [lindex [dict get $plate_span CINP] 0] 0.5 [expr {$top_rail+0.25}]
 
+# Balance runs
+# SEB falls just before the latch fires, so it runs beside OUTN at 1.10
+# and beside OUTP at 4.90 over the same span. The second run goes on
+# below its lowest track to below the OUTP riser.
+set riser_extra [dict create "SEB 4.90" [expr {[track_of OUTP DETECTN] - 1.0}]]
+
+# SED turns the strong tail on while the latch decides, so it runs beside
+# XP at 0.20 as it does beside XN at 5.80, down to its SEP track.
+dict set riser_extra "SED 0.20" [track_of SED SEP]
+
+# SE shields both outputs from TAP and TAPB over their whole span
+set shield [list [expr {[track_of DP DETECTN] + 0.5}] [track_of XP LATCHN]]
+dict set riser_extra "SE 2.00" $shield
+dict set riser_extra "SE 4.00" $shield
+
 # Risers
 set row_names {}
 foreach {row type placements} $rows { lappend row_names $row }
@@ -681,7 +702,7 @@ foreach riser $risers {
         reach $net $r $rx
         via via3 $rx $t h v
     }
-    set ys [lsort -real $ys]
+    set ys [lsort -real [concat $ys [dict_or_empty $riser_extra "$net $rx"]]]
     set lo [lindex $ys 0]
     set hi [lindex $ys end]
     foreach other $riser_spans {
@@ -695,6 +716,16 @@ foreach riser $risers {
         paint_rect metal4 [expr {$rx-0.11}] $lo [expr {$rx+0.11}] $hi
     }
 }
+
+# OUTP takes a mirror image of the OUTN track above row TAPBN, where only
+# OUTN has a gate, so that both see the same neighbours there
+lassign [dict get $track_ends "OUTN TAPBN"] lo hi
+dict set track_ends "OUTP TAPBN" [list [expr {$width - $hi}] [expr {$width - $lo}]]
+
+# XDET crosses the OUTN riser above row SEP, so its track above row
+# TAPBN runs on across the OUTP riser by as much
+set hi [lindex [dict get $track_ends "XDET SEP"] 1]
+reach XDET TAPBN [expr {[riser_x OUTP] + $hi - [riser_x OUTN]}]
 
 # Tracks
 set drawn {}
