@@ -2,7 +2,7 @@ ishmarg sense slice input offset
 
 .param vref_level = {0.85*vdd}
 .param span = 30m
-.param period = 6n
+.param period = 10n
 .csparam period = {period}
 .csparam vref_level = {vref_level}
 .csparam span = {span}
@@ -16,12 +16,14 @@ vdd VDD 0 {vdd}
 xslice RBL VREF PRE_N CLKS RDF Q VDD 0 ishmarg_sa_slice
 cq Q 0 20f
 
-* CLKS high for 1 ns, then low for the 5 ns of the macro's low phase
-vclks clks_source 0 pulse(0 {vdd} 1n 100p 100p 0.9n {period})
+* CLKS at the macro's 100 MHz and 50% duty
+* A 1 ns high phase saved CPU, but on the drawn slice at 0.9 V it was too short to clear
+* the completion bit, which the macro's 5 ns high phase does.
+vclks clks_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
 rclks clks_source CLKS 200
 
 * PRE_N leads CLKS by 100 ps, because CLKS comes through one more buffer
-vpre pre_source 0 pulse(0 {vdd} 0.9n 100p 100p 0.9n {period})
+vpre pre_source 0 pulse(0 {vdd} 0.9n 100p 100p 4.9n {period})
 rpre pre_source PRE_N 200
 
 * read flag set just after the first rising edge
@@ -35,7 +37,7 @@ vrbl rbl_source 0 dc {vref_level}
 rrbl rbl_source RBL 200
 
 .save v(q) v(vdd) v(clks) v(xslice.inp) v(xslice.inn) v(xslice.se)
-.tran 0.25n 200n
+.tran 0.25n 260n
 
 .control
 let steps = 7
@@ -63,7 +65,7 @@ let cycle = 0
 
 * Each cycle runs from its falling edge to 0.1 ns before the next rising edge,
 * where Q is read and the next input is set
-let t_stop = 6.9e-9
+let t_stop = 10.9e-9
 stop when time > $&t_stop
 run
 let supply = v(vdd)[0]
@@ -71,7 +73,7 @@ let half = 0.5*supply
 let level_high = 0.9*supply
 let level_low = 0.1*supply
 while cycle lt cycles_max
-  let t_fall = 2e-9 + period*cycle
+  let t_fall = 6e-9 + period*cycle
   let t_decide = t_fall + 4.9e-9
   if cycle gt 0
     delete all

@@ -91,3 +91,11 @@ The trip points moved by 0.4 mV between reltol 1e-3 and 1e-4. At 1e-4, gear and 
 ## Read energy, second attempt
 
 The completion-ended slice (window about 1 ns, second tail off with SE, no delay chain, latch NMOS 8/0.3 um) read at 9.56 pJ at tt (energy at tt, on the slice before its final pair and capacitor sizes), against 8.26 pJ for the first slice. A run of the final slice alone on separate supplies, outside the benches, took about 0.55 pJ a read: 198 fJ in the StrongARM and its reset, 72 fJ for SE, 70 fJ for the TAP window, 54 fJ of precharge, 47 fJ in the second tail's gate, 45 fJ in the output stage, 41 fJ in the completion bit and 27 fJ in the precharge gating. Sixteen slices alone come to about 9 pJ, so the 4 pJ row is out of reach with sixteen StrongARM slices of this kind. This is the second of three recorded attempts.
+
+## Systematic offset of the first drawn slice
+
+The first drawn slice read about -10 mV of systematic offset (two mismatch draws at tt: -16.0 and -7.1 mV extracted against -5.0 and +0.6 mV on the schematic, sa_offset). OUTN carried 31.1 fF of wiring against 26.0 fF on OUTP, because the SEB wire ran beside OUTN only, and the ABBA pair gave XP 2.04 um2 of drain area against 1.14 um2 on XN. Reruns of the extracted bench with single coupling capacitors taken out showed that the nets switching near the decision weigh most: SEB on OUTN was worth about -14 mV, SED on XN about 11 mV, and TAP or TAPB on an output about 6 to 7 mV per fF. The pair is now eight fingers, AABBBBAA, with XP and XN each on two inner drains, and SEB, SED and SE each run on both sides of the slice's axis. The extracted slice then read +3.5 mV of mean offset over 10 samples at tt (sa_offset on the extracted slice). The outputs still differ by 0.9 fF, and TAP couples 0.40 fF to INP against 0.05 fF to INN.
+
+## Wire loads estimated too low
+
+The slice's estimated wire loads came to 36 fF, with 3 to 4 fF on TAP, TAPB, PREG and SE. The drawn slice is 6.0 um by about 117 um, and its extraction holds 295 fF of wiring, among it 45 fF on PREG, 38 fF on TAP, 35 fF on TAPB and 38 fF on SE (signoff pex on the drawn slice). The estimate took the 6.0 um pitch but not the height that 83 devices and two 4.5 by 12 um capacitors need in that width.
