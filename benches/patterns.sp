@@ -12,8 +12,10 @@ ishmarg checkerboard and inverse read-back
 * rshunt puts 1 Tohm from every node to ground as a solver aid: without it the run at
 * sf_cold stopped at 282 ns on a 2.5e-22 s step at a control-logic node. reltol 5e-4 or
 * trtol 3 also got past that point, at more CPU time. The shunts draw about 1 pA a node,
-* which no read or write can see.
-.option klu reltol=1e-3 rshunt=1e12
+* which no read or write can see. trtol 3 tightens the step control: with the
+* completion-ended slice the run at ff_hot stopped at 15.46 ns on the same kind of step,
+* in a quiet stretch, at node CLK; trtol 3 or reltol 5e-4 got past it.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating

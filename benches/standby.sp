@@ -9,7 +9,9 @@ ishmarg standby current
 
 * KLU for the whole macro. reltol 1e-3 halves the CPU time of a macro run
 * against the project's 1e-4 and gave the same bitline levels within 2 mV.
-.option klu reltol=1e-3
+* The shunts and trtol 3 are the solver aids of the patterns bench, which stopped
+* on 2.5e-22 s steps without them.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating
