@@ -131,3 +131,87 @@ Review of the first landing
      - low
      - VREF carries the wire of eight replica bitlines (66.6 fF); the column bench carries 44 fF on RWL and 39 fF on WWL for the other 15 cells
      - read_margin at tt (132.9 mV)
+
+Review of the running macro
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The slice schematic carried no wire load and access had 27 ps left at ss_cold, so the drawn slice would miss the access row
+     - high
+     - Estimated wire loads inside the slice schematic until it was drawn, then the extracted slice in every macro and column bench; the read-1 path to Q no longer than the read-0 path
+     - access at ss_cold prints CLK to SE, SE to the latch output and the latch output to Q for a 1 and a 0 (on the extracted slice at ss_cold, 6.525 ns: 0.737, 0.403 and 0.390 ns for a 1; on the schematic with estimated wiring 5.916 ns: 0.420, 0.277 and 0.219 ns). The drawn wiring is heavier than estimated, so the row is missed and listed in signoff/pending
+   * - R2
+     - A delay chain timed the sense window, which ended after TAP had reconnected the input gates, so the latch reset kicked RBL and VREF and the input nodes started the next read above VDD
+     - high
+     - SE ends when the slice's own latch has resolved, and TAP reconnects only after that; no delay chain
+     - read_margin at every corner prints the window's end against the next rising edge and the highest of RBL, VREF and the input nodes during evaluation (at tt on the extracted slice the window ends 3.42 ns before the next rising edge and the nodes rise at most 10.5 mV above VDD, against 67 to 110 mV before; at ss, 1.08 V, 105 C the margin went from 33.7 mV to 54.4 mV on the schematic); the crossings table holds every crossing
+   * - R3
+     - Read energy was twice the limit with no sizing of that topology able to reach it
+     - high
+     - Second tail off with SE, window ended on completion, latch NMOS halved, local gates resized
+     - energy at tt (9.56 pJ in the second recorded attempt, 8.26 pJ in the first; missed and listed in signoff/pending, see Design failures)
+   * - R4
+     - Offset sigma over its limit with a pair gain of about 1.3 before the latch took over
+     - medium
+     - Weak first tail and a second tail that turns on only once the X nodes have fallen, so the pair's gain carries the offset and the latch NMOS can halve
+     - sa_offset, 40 samples at tt, on the schematic and on the extracted slice (3.96 mV on the schematic with estimated wiring, 2.91 mV on the extracted slice in its own configuration)
+   * - R5
+     - The margin subtracted six times the 5 mV bound while the measured sigma was above it
+     - medium
+     - Meet the offset row; until then every quoted margin says it assumes the 5 mV bound
+     - read_margin and sa_offset in the same CI run (the offset row is met, so the 5 mV term in every margin is the larger one)
+   * - R6
+     - A write at ss_cold lost data when D changed 0.3 ns after the rising edge, because the clock gate's delay adds to the write-data flip-flops' hold
+     - medium
+     - D passes through a latch on the same gate as A, CE and WE, and the gated flip-flops load from it
+     - timing (control, decoder and one column, every input valid from 1.0 ns before to 0.3 ns after each rising edge) at every corner, row input_hold (1 error at ss_cold on the earlier logic, 0 errors at every corner with D latched)
+   * - R7
+     - CI fitted its 120-minute limit only on 8 cores
+     - medium
+     - sa_offset at most 10 s a sample; every bench's CPU time reported
+     - the CPU time of each bench and of the whole CI in the README (about 10 s of CPU a sample; the whole CI's CPU time is over 200 minutes and listed in signoff/pending)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - SE ended by completion alone fires again once the latch has reset, and a latch that never resolves keeps SE high into the next access
+     - high
+     - One state bit per slice, set when the two output inverters differ and cleared while CLKS is high; SE is CLKS low, RDF and not the bit; TAP isolates only in a read and reconnects once the bit is set and the latch has reset, or when CLKS rises
+     - read_margin fails unless each read has exactly one SE pulse; a read of equal inputs ends its window before the next rising edge (one pulse in each read at every corner; at tt on the extracted slice a read of equal inputs ends its window 3.41 ns before the next edge)
+   * - P2
+     - A smaller pair with halved latch NMOS would exceed 5 mV
+     - high
+     - The pair keeps about its area and the latch NMOS halve; the reach of each device is measured with a step in series with its gate
+     - sa_offset, 40 samples at tt, and the series-step reach of each device (the pair reaches the input at 1.01 of its threshold step, the latch NMOS at 0.78 and the latch PMOS at 0.17; the latch NMOS stayed at 8/0.3 um because 2/0.4 um gave 5.6 mV)
+   * - P3
+     - The energy target could not be reached from the plan's own figures
+     - high
+     - Energy split rebuilt from measured shares, target the specification's 4 pJ with at most three recorded attempts
+     - energy at tt (as R3)
+   * - P4
+     - The access split was 0.33 ns below what the first slice measured
+     - high
+     - The split is taken from the measured parts with at least 0.23 ns of named cuts
+     - access at ss_cold printing its three parts (as R1)
+   * - P5
+     - A stated hold of 0.3 ns for D changes nothing while D is clocked through the clock gate
+     - medium
+     - D is latched on the same gate as A, CE and WE
+     - timing at every corner (as R6)

@@ -75,11 +75,23 @@ Macro transients use KLU. On the access bench at tt, KLU and the default solver 
 These parts are built:
 
 - the leaf cells as xschem schematics (bitcell, both replica cells, sense slice, write driver, predecoder gate and row driver)
+- the sense slice drawn in Magic Tcl, checked by KLayout's DRC and netgen's LVS, and extracted into every bench that holds it
 - the array, replica column, row decoder, column and macro as SPICE
 - the control logic in SystemVerilog, synthesised by Yosys to kit standard cells and written out as a SPICE subcircuit
-- a testbench for every transistor row of the specification, and the measurement scripts with their pytest tests
+- a testbench for every transistor row of the specification, the setup and hold bench, the crossings of the supply and temperature ranges, and the measurement scripts with their pytest tests
+- three planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row) and an input-pair finger wired to the other input in the layout (caught by LVS)
 
-These parts are not built yet, and each is listed in `signoff/pending`: the drawn and extracted sense slice with its configuration of kind analog, the Python error-budget model and its agreement row, the logic's Icarus testbench and reset test, the OpenROAD flow, the runs at the crossings of the supply and temperature ranges, the datasheet with its longest CLK high time, the area report, and the planted faults in the model, the layout and the logic.
+These parts are not built yet, and each is listed in `signoff/pending`: the Python error-budget model and its agreement row, the logic's Icarus testbench and reset test, the OpenROAD flow, the datasheet with its longest CLK high time, and the planted faults in the model and the logic.
+
+## Layout
+
+The sense slice is the one drawn block. `make layout` runs layout/ishmarg_sa_slice.tcl in Magic with the kit's device generators and writes build/layout/ishmarg_sa_slice.gds and the snapshot below (turned a quarter, so the slice reads left to right). The slice is 6.0 um wide, the column pitch, and 117.3 um tall, 703.65 um2 (`signoff run signoff/ishmarg_sa_slice.toml`). The input pair is eight fingers in the order AABBBBAA with a dummy finger at each end, and the two input capacitors (4.5 um by 12 um MIM) are stacked over the input stage. The precharge devices, both pass gates, the latch and its reset devices are mirrored about the slice's axis, and SE, SEB and SED run on both sides of it, so that the matched nets see the same neighbours. Every port is labelled on metal in the top cell.
+
+![Drawn sense slice](doc/ishmarg_sa_slice.png)
+
+DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extraction keeps capacitance only. The configuration signoff/ishmarg_sa_slice.toml judges DRC, LVS and extraction and holds the offset row on the extracted slice; signoff/ishmarg.toml names the same layout, so every macro and column bench simulates the extracted slice.
+
+The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (11,258 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,642 um2), about 18,900 um2 before the row decoder, the write drivers and wiring between blocks.
 
 ## Ports
 
@@ -96,21 +108,25 @@ These parts are not built yet, and each is listed in `signoff/pending`: the draw
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Yosys with its slang front end, and Python 3 with numpy and pytest. The project also needs `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, netgen, KLayout, Yosys with its slang front end, and Python 3 with numpy and pytest. The project also needs `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
-Run the macro's main job, a checkerboard and inverse read-pattern run at the typical corner:
-
-```
-make read-pattern CORNER=tt VDD=1.2 TEMP=27
-```
-
-Run the tests (the Python tests and the whole sign-off run):
+Run the tests (the Python tests and the whole sign-off run of both configurations, `signoff/ishmarg.toml` for the macro and `signoff/ishmarg_sa_slice.toml` for the drawn slice):
 
 ```
 make test
 ```
 
-Other targets run one bench at one point (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, each with `CORNER`, `VDD` and `TEMP`) and one mismatch draw of the slice (`make sa-offset SEED=7`).
+The specification's commands run as written. `CORNER` takes a process (tt, ss, ff, sf or fs) and runs it at the `VDD` and `TEMP` given, or at the supply and temperature of that process's own corner where they are left out.
+
+| Command | What it does |
+|---|---|
+| `make read-pattern CORNER=ss VDD=1.08 TEMP=-40` | checkerboard and inverse on the whole macro (about 25 minutes of one core); it prints where its log grows |
+| `make sa-offset SEED=7` | the offset of the one mismatch draw of the slice that the seed chooses |
+| `make layout` | draws the slice into build/layout/ and writes doc/ishmarg_sa_slice.png |
+| `make pex-read CORNER=ff TEMP=105` | read margin on the extracted slice at one point |
+| `make budget`, `make model`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
+
+Other targets run one bench at one point in the same way (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, `make timing`). `make crossings` runs the read-margin and timing benches at the four supply and temperature crossings of every process and at 0.9 V, slow, 27 C, and writes doc/crossings.md; it is not part of CI.
 
 ## Files
 
@@ -118,9 +134,10 @@ Other targets run one bench at one point (`make march`, `make access`, `make sta
 |---|---|
 | xschem/ | leaf schematics, netlisted into build/xschem/ at build time |
 | spice/ | SPICE assemblies: row, array, replica column, row decoder, column, macro |
+| layout/ | Magic Tcl script that draws the sense slice, and its snapshot script |
 | rtl/, synth/ | control logic and its synthesis to kit standard cells |
 | benches/ | ngspice benches, and bench stimulus in benches/stim/ (written by `ishmarg.stimulus`) |
 | ishmarg/ | Python measurement scripts |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design failures, crossings and the slice's layout snapshot |

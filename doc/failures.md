@@ -99,3 +99,9 @@ The first drawn slice read about -10 mV of systematic offset (two mismatch draws
 ## Wire loads estimated too low
 
 The slice's estimated wire loads came to 36 fF, with 3 to 4 fF on TAP, TAPB, PREG and SE. The drawn slice is 6.0 um by about 117 um, and its extraction holds 295 fF of wiring, among it 45 fF on PREG, 38 fF on TAP, 35 fF on TAPB and 38 fF on SE (signoff pex on the drawn slice). The estimate took the 6.0 um pitch but not the height that 83 devices and two 4.5 by 12 um capacitors need in that width.
+
+## Access missed on the extracted slice
+
+The window, SE and output-inverter drivers were sized for 1 to 4 fF of estimated wire, but the drawn slice carries 25 to 38 fF on TAPB, TAP, SEB, SE and DN. Access at ss_cold on the extracted slice came to 6.525 ns against 6 ns: 0.737 ns from CLK to SE, 0.403 ns from SE to the latch output and 0.390 ns from there to Q for a 1 (access at ss_cold). On the schematic with estimated wiring it was 5.916 ns.
+
+Attempt 1: wider drivers (MWP1 and MWP2 5 um, MSN1 and MSN2 4 um, MEP 5 um, MTN 1 um, MBN1P and MBP1P 2.5 um, MBN1N and MBP1N 2.2 um) gave 6.354 ns (0.635, 0.388 and 0.331 ns), with offset sigma 3.65 mV and a mean of +6.7 mV (sa_offset on the extracted slice, 40 samples) and 18.83 pJ a read at tt (energy). Sizes beyond these reached 6.258 ns, but a read of 1 failed at tt, 0.9 V, 27 C, because SE rose in the cycle before the read. The change was not kept: it misses the row all the same and moves the systematic offset, which the read margin pays at ss, 1.08 V, 105 C, the wrong way. The SE-to-output part is the latch into about 30 fF on OUTP and OUTN, so the row needs shorter SE, OUTP and OUTN wires (a slice floorplan with the latch next to the window gates), not wider drivers.
