@@ -101,10 +101,12 @@ sa-offset: build
 # Crossings of the supply and temperature ranges, outside CI
 CROSSING_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CROSSING_FIGURES := read_margin.margin_mv read_margin.dv_mv read_margin.noise_mv timing.errors
+# signoff sim exits 1 when a point misses a row, and the table below marks such points,
+# so its status is not taken; the table fails on a run that left no figure and no error.
 crossings: build
-	signoff sim $(CONFIG) read_margin timing --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 --at temp=-40,105 \
+	-signoff sim $(CONFIG) read_margin timing --corner $(CROSSING_CORNERS) --at vdd=1.08,1.32 --at temp=-40,105 \
 		-j $(JOBS) --out build/crossings/range
-	signoff sim $(CONFIG) read_margin timing --corner ss_cold --at vdd=0.9 --at temp=27 -j $(JOBS) \
+	-signoff sim $(CONFIG) read_margin timing --corner ss_cold --at vdd=0.9 --at temp=27 -j $(JOBS) \
 		--out build/crossings/low_supply
 	$(PYTHON) -m ishmarg.crossings build/crossings/range build/crossings/low_supply \
 		$(addprefix --figure ,$(CROSSING_FIGURES)) --output doc/crossings.md \

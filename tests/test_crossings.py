@@ -80,3 +80,18 @@ def test_command_fails_without_figure(tmp_path):
                              "--output", str(output)])
     assert status == 1
     assert not output.exists()
+
+
+def test_stopped_run_is_listed_with_its_error():
+    points = crossings.collect([CASES / "stopped"], COLUMNS)
+    row = points[("ss_cold", 0.9, 27.0)]
+    assert row["read_margin.stopped"] == "read_margin failed with status 1:"
+    assert row["timing.errors"] == 0
+    page = crossings.table(points, COLUMNS, "read_margin.margin_mv", "make crossings")
+    line = next(line for line in page.splitlines() if line.startswith("| ss_cold | 0.9 | 27 |"))
+    assert line == "| ss_cold | 0.9 | 27 | stopped | stopped | 0 | read_margin stopped: read_margin failed with status 1: |"
+
+
+def test_stopped_line_is_the_first_error():
+    assert crossings.stopped("margin: x\nerror: first\nerror: second\n") == "first"
+    assert crossings.stopped("margin_mv = 3\n") == ""
