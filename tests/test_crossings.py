@@ -85,13 +85,13 @@ def test_command_fails_without_figure(tmp_path):
 def test_stopped_run_is_listed_with_its_error():
     points = crossings.collect([CASES / "stopped"], COLUMNS)
     row = points[("ss_cold", 0.9, 27.0)]
-    assert row["read_margin.stopped"] == "read_margin failed with status 1:"
+    assert row["read_margin.stopped"] == "read_margin failed with status 1."
     assert row["timing.errors"] == 0
     page = crossings.table(points, COLUMNS, "read_margin.margin_mv", "make crossings")
     line = next(line for line in page.splitlines() if line.startswith("| ss_cold | 0.9 | 27 |"))
-    assert line == "| ss_cold | 0.9 | 27 | stopped | stopped | 0 | read_margin stopped: read_margin failed with status 1: |"
+    assert line == "| ss_cold | 0.9 | 27 | stopped | stopped | 0 | read_margin stopped: read_margin failed with status 1. |"
 
 
-def test_stopped_line_is_the_first_error():
-    assert crossings.stopped("margin: x\nerror: first\nerror: second\n") == "first"
+def test_stopped_lists_each_error_once():
+    assert crossings.stopped("margin: x\nerror: first:\nerror: second\nerror: second\n") == "first. second."
     assert crossings.stopped("margin_mv = 3\n") == ""

@@ -105,3 +105,7 @@ The slice's estimated wire loads came to 36 fF, with 3 to 4 fF on TAP, TAPB, PRE
 The window, SE and output-inverter drivers were sized for 1 to 4 fF of estimated wire, but the drawn slice carries 25 to 38 fF on TAPB, TAP, SEB, SE and DN. Access at ss_cold on the extracted slice came to 6.525 ns against 6 ns: 0.737 ns from CLK to SE, 0.403 ns from SE to the latch output and 0.390 ns from there to Q for a 1 (access at ss_cold). On the schematic with estimated wiring it was 5.916 ns.
 
 Attempt 1: wider drivers (MWP1 and MWP2 5 um, MSN1 and MSN2 4 um, MEP 5 um, MTN 1 um, MBN1P and MBP1P 2.5 um, MBN1N and MBP1N 2.2 um) gave 6.354 ns (0.635, 0.388 and 0.331 ns), with offset sigma 3.65 mV and a mean of +6.7 mV (sa_offset on the extracted slice, 40 samples) and 18.83 pJ a read at tt (energy). Sizes beyond these reached 6.258 ns, but a read of 1 failed at tt, 0.9 V, 27 C, because SE rose in the cycle before the read. The change was not kept: it misses the row all the same and moves the systematic offset, which the read margin pays at ss, 1.08 V, 105 C, the wrong way. The SE-to-output part is the latch into about 30 fF on OUTP and OUTN, so the row needs shorter SE, OUTP and OUTN wires (a slice floorplan with the latch next to the window gates), not wider drivers.
+
+## Drawn slice at 0.9 V
+
+At ss, 0.9 V, 27 C the extracted slice no longer reads in the column benches: the read-margin bench stops because precharge starts 3.2 ns after the last falling edge, past its 3 ns bound, and the setup and hold bench finds no sense enable inside the low phase (crossings at that point, one run of each). The schematic with estimated wiring read there with 26.9 mV of margin. The slower gates into the drawn wiring cost the time that the low phase leaves at that supply. 0.9 V lies below the specification's supply range, so only the stretch row and the window row at that point stand open.
