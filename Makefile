@@ -48,9 +48,10 @@ test: build
 	$(MAKE) signoff
 
 # Every configuration, each into its own folder
+# Both run, so that a failure in one still shows the other's verdict.
 signoff: build
-	signoff run $(CONFIG)
-	signoff run $(SLICE_CONFIG)
+	signoff run $(SLICE_CONFIG); slice=$$?; signoff run $(CONFIG); macro=$$?; \
+		test $$slice -eq 0 && test $$macro -eq 0
 
 # One bench at one point
 # CORNER names a process and runs it at the VDD and TEMP given, or at the
