@@ -152,7 +152,7 @@ Review of the running macro
      - A delay chain timed the sense window, which ended after TAP had reconnected the input gates, so the latch reset kicked RBL and VREF and the input nodes started the next read above VDD
      - high
      - SE ends when the slice's own latch has resolved, and TAP reconnects only after that; no delay chain
-     - read_margin at every corner prints the window's end against the next rising edge and the highest of RBL, VREF and the input nodes during evaluation (at tt on the extracted slice the window ends 3.42 ns before the next rising edge and the nodes rise at most 10.5 mV above VDD, against 67 to 110 mV before; at ss, 1.08 V, 105 C the margin went from 33.7 mV to 54.4 mV on the schematic); the crossings table holds every crossing
+     - read_margin at every corner prints the window's end against the next rising edge and the highest of RBL, VREF and the input nodes during evaluation (at tt on the extracted slice the window ends 3.42 ns before the next rising edge and the nodes rise at most 10.5 mV above VDD, against 67 to 110 mV before; at ss, 1.08 V, 105 C the margin went from 33.7 mV to 54.4 mV on the schematic, and is 28.0 mV on the extracted slice, which misses and is listed); the crossings table holds every crossing
    * - R3
      - Read energy was twice the limit with no sizing of that topology able to reach it
      - high

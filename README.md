@@ -26,49 +26,46 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, the control logic synthesised to kit standard cells and simulated at transistor level), not from an extracted layout, because no block is drawn yet. The figures are those of the whole `signoff run` in CI on a clean clone of commit 9e2250c, where each row ran at the corners that it names. The access time at tt and the noise figures come from single runs of the same sources (`signoff sim signoff/ishmarg.toml BENCH --corner CORNER`). A figure that misses its limit is listed in `signoff/pending`.
+The sense slice is simulated from its extracted layout in every bench that holds it (capacitance only); the other leaf cells come from their xschem schematics, and the control logic is synthesised to kit standard cells and simulated at transistor level. The figures are those of the whole `.ci/run` on a clean clone of commit f64efe3 with an empty HOME, where each row ran at the corners that it names, unless the Run column names another run. In that CI run the patterns bench at tt, ss_cold and sf_cold hit the bench's 40-minute limit and the march run was stopped, so those rows name their own runs with the longer limits of the next commit. A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at each corner |
-| Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt |
-| Offset sigma, untrimmed | at most 5 mV at tt | 5.13 mV, missed | sa_offset, tt, 40 samples |
-| Read margin, worst-leakage column | at least 30 mV at every corner | tt 132.9, ss_cold 77.6, ff_hot 166.3, sf_cold 106.7, fs_hot 75.6 mV | read_margin at each corner |
-| Access, CLK to Q | at most 6 ns at ss_cold | 5.973 ns at ss_cold, 5.643 ns at tt | access, ss_cold and tt |
+| Checkerboard and inverse, 256 bits | 0 errors at every corner | @PATTERNS@ | patterns at each corner |
+| Marching ones, 256 bits | 0 errors at tt | @MARCH@ | march, tt |
+| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 2.90 mV | sa_offset, tt, 40 samples, in both configurations |
+| Read margin, worst-leakage column | at least 30 mV at every corner | tt 121.1, ss_cold 62.5, ff_hot 149.2, sf_cold 92.0, fs_hot 61.9 mV | read_margin at each corner |
+| Access, CLK to Q | at most 6 ns at ss_cold | 6.529 ns, missed | access, ss_cold |
 | Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
-| Standby current of the whole macro | at most 300 nA at tt | 100.6 nA | standby, tt |
-| Read energy per access, 100 MHz | at most 4 pJ at tt | 8.26 pJ, missed | energy, tt |
-| Stretch: offset sigma | at most 3 mV | 5.13 mV, missed | sa_offset, tt |
-| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | -6.4 mV at ss, missed | read_margin, ss_cold at 0.9 V and 27 C |
+| Standby current of the whole macro | at most 300 nA at tt | 122.8 nA | standby, tt |
+| Read energy per access, 100 MHz | at most 4 pJ at tt | 17.98 pJ, missed | energy, tt |
+| Stretch: offset sigma | at most 3 mV | 2.90 mV | sa_offset, tt, 40 samples |
+| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | no figure: the column bench stops there | read_margin, ss_cold at 0.9 V and 27 C |
 
-The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the last two reads of 1, 0, 1, 0 with the 15 unselected cells holding the data that leaks most, less the larger trip point of the nominal slice ramped up and down at that VREF level, less six times the root sum of squares of the 5 mV typical offset bound and the noise. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, since ngspice has no periodic noise analysis: 0.37 mV at tt, 0.32 mV at ss_cold, 0.44 mV at ff_hot (read_margin runs).
+The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the last two reads of 1, 0, 1, 0 with the 15 unselected cells holding the data that leaks most, less the larger trip point of the nominal slice searched up and down at that VREF level (3.4 to 8.5 mV on the extracted slice), less six times the root sum of squares of the 5 mV typical offset bound and the noise. The offset row is met, so the 5 mV bound is the larger term. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, since ngspice has no periodic noise analysis: 0.24 to 0.41 mV over the corners.
 
-The project's own rows from the design review are in the same run. Figures are at tt, with the worst corner where the row runs at every corner.
+The project's own rows come from the design review and the crossings, in the same CI run.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Other 15 words after a write cut by RST_N | 0 errors | 0 errors | reset_write, tt |
-| Word-line enables low before the first latched address bit moves | at least 0 ns | 0.455 ns at tt, 0.306 ns at ff_hot | ctrl_race at each corner |
-| Peak of a write word line never selected, inputs changing 0.3 ns after the rising edge | at most 100 mV | 0.33 mV at tt, 0.38 mV at ff_hot | ctrl_race at each corner |
+| Word-line enables low before the first latched address bit moves | at least 0 ns | 0.954 ns at tt, 0.649 ns at ff_hot | ctrl_race at each corner |
+| Peak of a write word line never selected | at most 100 mV | 0.32 mV at tt, 0.37 mV at ff_hot | ctrl_race at each corner |
+| Bits read back wrong, every input valid only from 1.0 ns before to 0.3 ns after the rising edge | 0 | 0 at each of the five corners | timing at each corner |
+| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 28.0 mV, missed | read_margin |
+| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 286.7 mV | read_margin |
+| SE pulses in each measured read | exactly 1 | 1 at every corner | read_margin at each corner |
+| Sense window end before the next rising edge | at least 2 ns | 2.57 ns at ss_cold, 3.42 ns at tt | read_margin at each corner |
+| Sense window end at ss, 0.9 V, 27 C | at least 2 ns | no figure: the column bench stops there | read_margin |
+| Sense window end with RBL equal to VREF | at least 0 ns | 2.60 ns at ss_cold | read_margin at each corner |
+| RBL, VREF and input nodes above VDD during evaluation | at most 30 mV | 9.2 to 11.0 mV | read_margin at each corner |
+
+The crossings of the supply and temperature ranges are in doc/crossings.md (`make crossings`, outside CI). The read margin is lowest at ss, 1.08 V, 105 C, where it misses, and at 0.9 V the extracted slice stops reading.
 
 ### Run cost
 
-The table gives the wall time of one single-threaded ngspice run at tt in the CI run of commit 9e2250c, on 8 cores with up to eight runs at once.
+The whole `.ci/run` of commit f64efe3 took 50.7 minutes on 8 cores and 336 CPU-minutes, with three patterns runs cut at 40 minutes and the march run stopped, so a complete run takes more. The macro benches cost about 40 CPU-minutes for patterns at each corner and more than 45 for march, read_margin about 2 minutes a point, timing 2.5 minutes a corner, access 3.5, energy 5, standby 3, reset_write 10, sa_offset about 10 s a sample. The extracted slice and the tighter step control made a macro cycle about 1.6 times as costly as on the first slice's schematic, so CI no longer fits a 2-core machine; signoff/pending lists it.
 
-| Bench | Time |
-|---|---|
-| patterns | 26 min |
-| march | 35 min |
-| reset_write | 6.4 min |
-| energy | 4.5 min |
-| access | 2.8 min (single run) |
-| standby | 2.9 min |
-| read_margin (column, offset ramp and noise) | 2.5 min |
-| ctrl_race | 0.9 min |
-| sa_offset | about 50 s a sample |
-| hold_snm | about 1 s a sample |
-
-Macro transients use KLU. On the access bench at tt, KLU and the default solver gave the same figures to five digits, in 270 s and 329 s of CPU. The whole `.ci/run`, with the build, the Python tests and `signoff run`, took 38 minutes on 8 cores.
+Macro transients use KLU. On the access bench at tt, KLU and the default solver gave the same figures to five digits, in 270 s and 329 s of CPU, on the first slice.
 
 ## What is built and what is not
 
