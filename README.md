@@ -31,7 +31,7 @@ The sense slice is simulated from its extracted layout in every bench that holds
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at ff_hot and fs_hot in that CI run; at tt, ss_cold and sf_cold in `signoff sim` runs of commit 6ca8d10 (about 41 CPU-minutes each) |
-| Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt, in a `signoff sim` run of commit 6ca8d10 (about 55 CPU-minutes) |
+| Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt, in a `signoff sim` run of commit 6ca8d10 (about 46 CPU-minutes) |
 | Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 2.90 mV | sa_offset, tt, 40 samples, in both configurations |
 | Read margin, worst-leakage column | at least 30 mV at every corner | tt 121.1, ss_cold 62.5, ff_hot 149.2, sf_cold 92.0, fs_hot 61.9 mV | read_margin at each corner |
 | Access, CLK to Q | at most 6 ns at ss_cold | 6.529 ns, missed | access, ss_cold |
