@@ -88,6 +88,12 @@ ctrl-race: build
 timing: build
 	$(call SIM,timing)
 
+# Control logic testbench and reset test in Icarus
+# The bench has no corners, so CORNER, VDD and TEMP are not passed.
+.PHONY: logic
+logic: ctrl
+	signoff sim $(CONFIG) logic --out build/sim/logic
+
 # Read margin on the extracted slice
 pex-read: build layout
 	$(call SIM,read_margin)

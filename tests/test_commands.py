@@ -71,3 +71,11 @@ def test_layout_target_runs_the_script():
     assert status == 0, output
     assert "layout/ishmarg_sa_slice.tcl" in output
     assert "doc/ishmarg_sa_slice.png" in output
+
+
+def test_logic_runs_the_bench_without_a_corner():
+    status, output = dry_run("--always-make", "logic", "CORNER=ss", "VDD=1.08")
+    assert status == 0, output
+    line = signoff_line(output, "logic")
+    assert line == "signoff sim signoff/ishmarg.toml logic --out build/sim/logic"
+    assert "synth/ishmarg_ctrl.ys" in output.split(line)[0]
