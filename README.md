@@ -90,6 +90,43 @@ DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extract
 
 The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (11,258 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,642 um2), about 18,900 um2 before the row decoder, the write drivers and wiring between blocks.
 
+## Control logic in Icarus
+
+The control logic is also simulated event by event in Icarus Verilog with the kit's Verilog models of its cells, both as RTL and as the netlist that `make ctrl` writes, which is the one the macro simulates. The kit's models have zero delays, so these testbenches check the function of the cycle and of the reset. The races between the latch gate, the enables and the address are left to the transistor benches (ctrl_race and timing).
+
+The testbench (benches/logic/ishmarg_ctrl_tb.sv) starts in reset and runs 600 cycles of reads, writes and idle cycles drawn from a fixed seed. Every input is valid only from 1.0 ns before to 0.3 ns after the rising edge and takes random values outside that window. A reference of the cycle in the testbench gives the value of every output at four points of each cycle: before the rising edge, just after it, in the high phase and just after the falling edge. Each output that differs from it at a point is one failure (RA and WD count once, however many bits are wrong), and an X or Z never matches.
+
+The reset test (benches/logic/ishmarg_ctrl_reset_tb.sv) powers up with RST_N and CLK low while accesses are requested, and releases RST_N after three cycles. It then asserts RST_N at each point below in a read, a write and an idle cycle, releases it 7 ns after the edge (in the low phase), and runs four more cycles, a write and a read first. The figure counts the outputs that were X, Z or wrong, in reset and after the release.
+
+| RST_N falls | Time |
+|---|---|
+| with CLK low, before the edge | 0.55 ns before the rising edge |
+| just after the rising edge | 0.05 ns after it |
+| in the high phase | 2.45 ns after the rising edge |
+| just after the falling edge | 0.05 ns after it |
+
+| Output | In reset |
+|---|---|
+| WLE_RD, WLE_WR, PRE_N | low |
+| RDF, WD | cleared at once |
+| CLKS | follows CLK |
+| RA | not reset, so it follows A while CLK is low and holds the address latched at the edge while CLK is high |
+
+Run both on the RTL and on the netlist with:
+
+```
+make logic
+```
+
+It builds the netlist and runs `signoff sim signoff/ishmarg.toml logic`, whose command `python3 -m ishmarg.logic` prints `failures = N` for row logic_bench and `unknown_outputs = N` for row logic_reset, each the sum over the RTL and the netlist. A testbench that does not compile, stops before its end marker or prints no figure makes the command exit non-zero without figures. The logs are in build/sim/logic/spec/logic/tt/.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Self-checking logic bench failures | 0 | 0 (0 on the RTL, 0 on the netlist) | `signoff sim` of commit 69752a9, 1.7 CPU-seconds |
+| Unknown logic outputs after reset | 0 | 0 (0 on the RTL, 0 on the netlist) | the same run |
+
+The planted fault tests/faults/wd_reset_missing.patch takes the asynchronous reset off the WD flip-flops. Synthesis then ties their RESET_B high, WD powers up unknown and keeps its word through RST_N, and the reset test counts 138 outputs (69 on each design). The whole sign-off run has not been repeated with these benches.
+
 ## Ports
 
 | Port | Direction | Function |
