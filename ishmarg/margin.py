@@ -59,8 +59,8 @@ def worst_difference(inp1, inn1, inp0, inn0):
     return min(inp1 - inn1, inn0 - inp0)
 
 
-def read_waves(path, columns):
-    """Return the time vector and {column: vector} of an ngspice wrdata file with vector names."""
+def read_waves(path, columns, scale="time"):
+    """Return the scale vector and {column: vector} of an ngspice wrdata file with vector names."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -68,7 +68,7 @@ def read_waves(path, columns):
     if not lines:
         raise MarginError(f"{path} is empty")
     names = lines[0].split()
-    missing = [name for name in ["time", *columns] if name not in names]
+    missing = [name for name in [scale, *columns] if name not in names]
     if missing:
         raise MarginError(f"{path} has no column {', '.join(missing)}")
     try:
@@ -77,7 +77,7 @@ def read_waves(path, columns):
         raise MarginError(f"{path}: {error}") from error
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
         raise MarginError(f"{path} has no complete rows of {len(names)} values")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+    if not np.all(np.isfinite(data)) or (scale == "time" and np.any(np.diff(data[:, 0]) < 0)):
         raise MarginError(f"{path} holds values that are not finite or times that run backwards")
     return data[:, 0], {name: data[:, names.index(name)] for name in columns}
 
@@ -167,12 +167,12 @@ def assemble(deck, header, netlist, params=None):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def simulate(deck, names, workdir, header, netlist, params=None):
+def simulate(deck, names, workdir, header, netlist, params=None, label="margin"):
     """Run one deck with ngspice in workdir and return the figures it printed."""
     stem = Path(deck).stem
     run_deck = workdir / f"{stem}.run.sp"
     run_deck.write_text(assemble(deck, header, netlist, params))
-    print(f"margin: running {stem}", flush=True)
+    print(f"{label}: running {stem}", flush=True)
     result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{stem}.log").write_text(log)
