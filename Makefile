@@ -26,7 +26,7 @@ include mk/layout.mk
 setup: build/.setup
 build/.setup: pyproject.toml
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
 	@touch $@
 
 # Leaf schematics to SPICE
@@ -119,9 +119,25 @@ crossings: build
 		$(addprefix --figure ,$(CROSSING_FIGURES)) --output doc/crossings.md \
 		--run "make crossings at commit $$(git rev-parse --short HEAD)"
 
-# Error budget and datasheet, not built yet
-budget model datasheet:
-	@echo "$@: the error-budget model and the datasheet are not built yet; signoff/pending lists them" >&2
+# Error-budget model
+# The model bench fits its blocks and runs the extracted column at each point;
+# the fits are gathered into the committed parameter file. The two extra points
+# are the crossings with rows of their own, and the margin command's example.
+MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+model: build
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model/corners
+	signoff sim $(CONFIG) model --corner ss_cold --at vdd=1.08 --at temp=105 --out build/model/ss_hot
+	signoff sim $(CONFIG) model --corner ff_hot --at vdd=1.32 --at temp=-40 --out build/model/ff_cold
+	$(PYTHON) -m ishmarg.model collect build/model/corners build/model/ss_hot build/model/ff_cold \
+		--run "make model at commit $$(git rev-parse --short HEAD)"
+
+# Budget table at every fitted point, from the committed parameters
+budget: setup
+	$(PYTHON) -m ishmarg.model budget
+
+# Datasheet, not built yet
+datasheet:
+	@echo "$@: the datasheet is not built yet; signoff/pending lists it" >&2
 	@exit 1
 
 clean:

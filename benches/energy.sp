@@ -61,6 +61,22 @@ if charge >= 0
   quit 1
 end
 
+* Integrate over the two write cycles, FFFF to row 5 and 0000 to row 10
+let t_write = -1
+let write_charge = 1
+meas tran t_write when v(clk)=$&half rise=1 td=19n
+if (t_write < 19n) | (t_write > 21n)
+  echo "energy: no rising edge at 20 ns to start the write cycles"
+  quit 1
+end
+let t_write_end = t_write + 20n
+meas tran write_charge integ i(vdd) from=$&t_write to=$&t_write_end
+if write_charge >= 0
+  echo "energy: no supply charge was measured over the write cycles"
+  quit 1
+end
+let write_pj = -1e12*write_charge*supply/2
+
 * Take the swings in the read of 0000 at 110 ns, which follows a read of FFFF
 let t_rise = -1
 let t_se = -1
@@ -79,6 +95,7 @@ let read_pj = -1e12*charge*supply/6
 let rbl_swing_mv = 1e3*(rbl_precharged - rbl_sensed)
 let vref_swing_mv = 1e3*(vref_precharged - vref_sensed)
 echo "read_pj = $&read_pj"
+echo "write_pj = $&write_pj"
 echo "rbl_swing_mv = $&rbl_swing_mv"
 echo "vref_swing_mv = $&vref_swing_mv"
 .endc

@@ -24,6 +24,7 @@ module ishmarg_ctrl (
     logic write_clock;
     logic latch_open;
     logic [15:0] data;
+    logic precharge_off;
 
     // Reopen the input latches only once both enables are low
     // CLK low alone is not enough: with the macro's load on the enables,
@@ -72,7 +73,17 @@ module ishmarg_ctrl (
         .X (WLE_WR)
     );
 
-    assign PRE_N = CLK & enable;
+    assign precharge_off = CLK & enable;
+
+    // Drive the slices' precharge
+    // PRE_N carries about 160 fF (16 slices and the wire). Left to synthesis it
+    // got an and3_1, and at ss_cold the slices' precharge stayed on 1.1 ns
+    // after the word line rose, which cost a fifth of the read swing.
+    (* keep, dont_touch = "true" *)
+    sg13g2_buf_4 precharge_buffer (
+        .A (precharge_off),
+        .X (PRE_N)
+    );
 
     // Retime the read flag
     always_ff @(posedge CLK or negedge RST_N) begin

@@ -79,3 +79,18 @@ def test_logic_runs_the_bench_without_a_corner():
     line = signoff_line(output, "logic")
     assert line == "signoff sim signoff/ishmarg.toml logic --out build/sim/logic"
     assert "synth/ishmarg_ctrl.ys" in output.split(line)[0]
+
+
+def test_model_runs_every_corner_and_gathers_the_fits():
+    status, output = dry_run("model")
+    assert status == 0, output
+    corners = [line for line in output.splitlines() if line.startswith("signoff sim") and " model " in line]
+    assert any("--corner tt,ss_cold,ff_hot,sf_cold,fs_hot" in line for line in corners)
+    assert any("--corner ss_cold --at vdd=1.08 --at temp=105" in line for line in corners)
+    assert "ishmarg.model collect" in output
+
+
+def test_budget_reads_the_committed_parameters():
+    status, output = dry_run("budget")
+    assert status == 0, output
+    assert "ishmarg.model budget" in output
