@@ -95,11 +95,11 @@ let at2 = fall2 + 2e-9
 meas tran q1 find v(q) at=$&at1
 meas tran q0 find v(q) at=$&at2
 if q1 lt half
-  echo "error: row 0 read $&q1 V, not 1"
+  echo "long_high: row 0 read $&q1 V, not 1"
   let errors = errors + 1
 end
 if q0 gt half
-  echo "error: row 1 read $&q0 V, not 0"
+  echo "long_high: row 1 read $&q0 V, not 0"
   let errors = errors + 1
 end
 

@@ -109,3 +109,7 @@ Attempt 1: wider drivers (MWP1 and MWP2 5 um, MSN1 and MSN2 4 um, MEP 5 um, MTN 
 ## Drawn slice at 0.9 V
 
 At ss, 0.9 V, 27 C the extracted slice no longer reads in the column benches: the read-margin bench stops because precharge starts 3.2 ns after the last falling edge, past its 3 ns bound, and the setup and hold bench finds no sense enable inside the low phase (crossings at that point, one run of each). The schematic with estimated wiring read there with 26.9 mV of margin. The slower gates into the drawn wiring cost the time that the low phase leaves at that supply. 0.9 V lies below the specification's supply range, so only the stretch row and the window row at that point stand open.
+
+## Precharge still on after the word line rose
+
+At ss_cold the slices' precharge PMOS stayed on until 1.6 ns after the rising edge, 1.1 ns after RWL had risen, because synthesis drove PRE_N (about 160 fF across 16 slices and the column wire) from an sg13g2_and3_1. RBL and VREF lost about a fifth of their discharge time: the read margin at ss_cold was 62.5 mV. The model showed it first, because its window taken from the word line alone overstated the column's difference by a third. PRE_N now comes from a kept sg13g2_buf_4, and the precharge releases 1.0 ns after the edge (the slice's own PREG gating takes the rest). The read margin at ss_cold rose to 78.4 mV (model bench at ss_cold, extracted slice).
