@@ -90,6 +90,46 @@ DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extract
 
 The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (11,258 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,642 um2), about 18,900 um2 before the row decoder, the write drivers and wiring between blocks.
 
+## Error-budget model
+
+The model (ishmarg/model.py) predicts the read margin of the worst-leakage column from the figures of its blocks, and the failure probability of one read and of a whole-macro read, against supply. A node that starts a read at VDD with capacitance C(V) and carries a current I(V) falls by the solution of C(V) dV/dt = -I(V) over the evaluation window T.
+
+| Node in a read | Current |
+|---|---|
+| RBL, reading a 0 | the selected cell's read current and 14 unselected cells holding 0 |
+| RBL, reading a 1 | the selected cell with its stack off and 15 unselected cells holding 0 |
+| VREF | 7 refcell0 and 1 refcell1 of the selected replica row and 105 unselected refcell0 |
+
+The difference at sense time is the smaller of VREF less the read-1 RBL and the read-0 RBL less VREF. It is written as half the read-0 swing, less half the read-1 drop (the leakage), less the reference error (the distance of VREF from the midpoint of the two levels). The margin then pays the larger trip point of the nominal slice at VREF's level and six times the root sum of squares of the 5 mV offset bound and the noise, exactly as the read-margin bench does. The noise is an estimate from .noise of a static copy of the slice. The failure probability of one read is the Gaussian tail of the difference less the systematic offset over that sigma, and a whole-macro read fails if any of its 256 bits does.
+
+The parameters come from block benches at the same corner, run by the command bench `model`:
+
+| Deck | Circuit | Parameter |
+|---|---|---|
+| benches/model_cells.sp | a data cell and both replica cells in every state, RBL swept 0 to 1.4 V at each supply from 0.9 to 1.4 V | read current (alpha-power law with a tanh knee) and leakage (subthreshold with drain lowering), fitted over the whole sweep |
+| benches/model_caps.sp | the idle column in the high phase of a read, a constant current drawn from RBL and from VREF | C(V) of RBL and VREF from the slope, every 50 mV down to 0.8 V below the supply |
+| benches/model_window.sp | control, decoder, rows 0 and 1 and one slice | T, the charge that a read takes from precharge release to isolation over its steady current |
+| benches/sa_offset.sp, benches/sa_noise.sp | the nominal slice | systematic offset and noise |
+
+The same bench then runs the read-margin column (benches/read_margin.sp, extracted slice) and prints model_margin_mv, column_margin_mv and margin_error_pct for row model_agreement. C and T are taken at the corner's own supply and held there when the model predicts against supply. The model does not carry the word line's coupling into RBL (about 8 mV up at the start of a read), the lag of the input nodes behind a falling VREF through the pass gates, or the kick that isolation gives each input node, so it reads high by 4 to 14 mV of difference.
+
+| Corner | Model margin (mV) | Column margin (mV) | Error (%) |
+|---|---|---|---|
+| tt | 139.74 | 132.72 | 5.29 |
+| ss_cold | 82.17 | 78.40 | 4.81 |
+| ff_hot | 172.31 | 158.60 | 8.65 |
+| sf_cold | 111.50 | 107.06 | 4.15 |
+| fs_hot | 80.46 | 70.81 | 13.63 |
+
+These come from `signoff sim signoff/ishmarg.toml model` at each corner on commit 8be67a7 with the kept PRE_N buffer, 180 to 256 s of CPU a corner (the column takes about 130 s of it). `make model` runs the bench at the five corners and at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C, and gathers the fits into ishmarg/model_parameters.toml, which says what made it. From that file:
+
+```
+python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105
+make budget
+```
+
+print each term of the budget at one point, and the table at every fitted point. A process or temperature that was not fitted, or a supply outside 0.9 to 1.4 V, is an error, not an extrapolation. The planted fault tests/faults/bitcell_read_stack_long.patch draws the data cell's read stack at 2 um while the replica cells keep 1 um. It moves the model's read-current fit and takes the read margin at tt to -6.8 mV (read_margin at tt on the patched netlists).
+
 ## Control logic in Icarus
 
 The control logic is also simulated event by event in Icarus Verilog with the kit's Verilog models of its cells, both as RTL and as the netlist that `make ctrl` writes, which is the one the macro simulates. The kit's models have zero delays, so these testbenches check the function of the cycle and of the reset. The races between the latch gate, the enables and the address are left to the transistor benches (ctrl_race and timing).
@@ -142,7 +182,7 @@ The planted fault tests/faults/wd_reset_missing.patch takes the asynchronous res
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, netgen, KLayout, Yosys with its slang front end, and Python 3 with numpy and pytest. The project also needs `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, netgen, KLayout, Yosys with its slang front end, and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the tests (the Python tests and the whole sign-off run of both configurations, `signoff/ishmarg.toml` for the macro and `signoff/ishmarg_sa_slice.toml` for the drawn slice):
 
@@ -158,7 +198,10 @@ The specification's commands run as written. `CORNER` takes a process (tt, ss, f
 | `make sa-offset SEED=7` | the offset of the one mismatch draw of the slice that the seed chooses |
 | `make layout` | draws the slice into build/layout/ and writes doc/ishmarg_sa_slice.png |
 | `make pex-read CORNER=ff TEMP=105` | read margin on the extracted slice at one point |
-| `make budget`, `make model`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
+| `make model` | the model bench at every corner and two crossings, gathered into ishmarg/model_parameters.toml (about 25 CPU-minutes) |
+| `make budget` | the budget table at every fitted point, from the committed parameters |
+| `python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105` | each term of the budget, the margin and the failure probability at one point |
+| `make datasheet` | not built yet; it stops with a message, and signoff/pending lists it |
 
 Other targets run one bench at one point in the same way (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, `make timing`). `make crossings` runs the read-margin and timing benches at the four supply and temperature crossings of every process and at 0.9 V, slow, 27 C, and writes doc/crossings.md; it is not part of CI.
 
