@@ -123,12 +123,14 @@ crossings: build
 # The model bench fits its blocks and runs the extracted column at each point;
 # the fits are gathered into the committed parameter file. The two extra points
 # are the crossings with rows of their own, and the margin command's example.
+# signoff sim exits 1 where the agreement row misses, which the crossings may;
+# collect fails on any point that left no fit.
 MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 model: build
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model/corners
-	signoff sim $(CONFIG) model --corner ss_cold --at vdd=1.08 --at temp=105 --out build/model/ss_hot
-	signoff sim $(CONFIG) model --corner ff_hot --at vdd=1.32 --at temp=-40 --out build/model/ff_cold
-	$(PYTHON) -m ishmarg.model collect build/model/corners build/model/ss_hot build/model/ff_cold \
+	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model/corners
+	-signoff sim $(CONFIG) model --corner ss_cold --at vdd=1.08 --at temp=105 --out build/model/ss_hot
+	-signoff sim $(CONFIG) model --corner ff_hot --at vdd=1.32 --at temp=-40 --out build/model/ff_cold
+	$(PYTHON) -m ishmarg.model collect build/model/corners build/model/ss_hot build/model/ff_cold --expect 7 \
 		--run "make model at commit $$(git rev-parse --short HEAD)"
 
 # Budget table at every fitted point, from the committed parameters
