@@ -20,6 +20,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 all: build
 
 include mk/ctrl.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # Python packages that the measurement scripts import

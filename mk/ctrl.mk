@@ -2,6 +2,7 @@
 
 CTRL_BUILD := build/ctrl
 CTRL_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_ROUTED := build/flow/ishmarg_ctrl_routed.v
 
 .PHONY: ctrl
 ctrl: $(CTRL_BUILD)/ishmarg_ctrl.spice
@@ -14,6 +15,9 @@ $(CTRL_BUILD)/ishmarg_ctrl.v: rtl/ishmarg_ctrl.sv synth/ishmarg_ctrl.ys $(CTRL_S
 	sed 's|\$$PDK_ROOT|$(PDK_ROOT)|g' synth/ishmarg_ctrl.ys > $(CTRL_BUILD)/ishmarg_ctrl.ys
 	yosys -q -l $(CTRL_BUILD)/yosys.log -s $(CTRL_BUILD)/ishmarg_ctrl.ys
 
-# Write the subcircuit
-$(CTRL_BUILD)/ishmarg_ctrl.spice: $(CTRL_BUILD)/ishmarg_ctrl.v synth/write_spice.py $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
-	python3 synth/write_spice.py $< $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice $@
+# Write the routed logic as the benches' subcircuit
+# The clock tree's dummy loads leave buffer outputs open, and the kit's
+# Verilog models tell which pins those are.
+$(CTRL_BUILD)/ishmarg_ctrl.spice: $(CTRL_ROUTED) synth/write_spice.py $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
+	python3 synth/write_spice.py $< $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice $@ \
+		--models $(CTRL_STDCELL)/verilog/sg13g2_stdcell.v

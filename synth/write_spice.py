@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mapped Verilog to a SPICE subcircuit of kit standard cells."""
+"""Mapped or routed Verilog to a SPICE subcircuit of kit standard cells."""
 
 import argparse
 import re
@@ -56,6 +56,30 @@ def read_pin_orders(path):
     return orders
 
 
+def read_outputs(path):
+    """Return {cell: {output pins}} from the module headers of the kit's Verilog models."""
+    with open(path) as handle:
+        text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", handle.read(), flags=re.S)
+    outputs = {}
+    for cell, body in re.findall(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", text, flags=re.S):
+        pins = set()
+        for declaration in re.findall(r"\boutput\b([^;]*);", body):
+            pins.update(re.findall(r"\w+", re.sub(r"\[[^]]*\]|\b(?:wire|reg)\b", " ", declaration)))
+        outputs[cell] = pins
+    if not outputs:
+        raise ParseError(f"no module found in {path}")
+    return outputs
+
+
+def open_node(name, pin, used):
+    """Return a node of its own for an output pin that drives nothing."""
+    node = f"{name}_{pin}_open"
+    if node.lower() in used:
+        raise ParseError(f"node {node} for the open pin {pin} of {name} is already a net")
+    used.add(node.lower())
+    return node
+
+
 def expect(tokens, position, value):
     if position >= len(tokens) or tokens[position] != value:
         found = tokens[position] if position < len(tokens) else "end of file"
@@ -73,14 +97,16 @@ def parse_instance(tokens, position, nets, instances):
         pin = tokens[position]
         position = expect(tokens, position + 1, "(")
         net = tokens[position]
-        if net == ")":
-            raise ParseError(f"{cell} {name}: pin {pin} is left unconnected")
-        if not (net.startswith("\\") or PLAIN.fullmatch(net)) or tokens[position + 1] != ")":
-            raise ParseError(f"{cell} {name}: pin {pin} has a constant or expression, not a net")
         if pin in pins:
             raise ParseError(f"{cell} {name}: pin {pin} is connected twice")
-        pins[pin] = spice_name(net, nets)
-        position = expect(tokens, position + 1, ")")
+        if net == ")":
+            pins[pin] = None
+            position += 1
+        else:
+            if not (net.startswith("\\") or PLAIN.fullmatch(net)) or tokens[position + 1] != ")":
+                raise ParseError(f"{cell} {name}: pin {pin} has a constant or expression, not a net")
+            pins[pin] = spice_name(net, nets)
+            position = expect(tokens, position + 1, ")")
         if tokens[position] == ",":
             position += 1
     position = expect(tokens, position + 1, ";")
@@ -147,16 +173,21 @@ def wrap(words):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", help="netlist written by Yosys")
+    parser.add_argument("verilog", help="netlist written by Yosys or OpenROAD")
     parser.add_argument("library", help="the kit's standard-cell SPICE library")
     parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--models", help="the kit's Verilog models, to give an output that drives"
+                        " nothing a node of its own")
     args = parser.parse_args()
 
     try:
         # Read both netlists
         ports, instances = parse_verilog(args.verilog)
         orders = read_pin_orders(args.library)
+        outputs = read_outputs(args.models) if args.models else {}
         check_ports(ports)
+        used = {net.lower() for _, _, pins in instances for net in pins.values() if net}
+        used |= {net.lower() for net in list(ports) + SUPPLIES}
         print(f"write_spice: {len(instances)} instances in {args.verilog}")
 
         # Order each instance's nets by its cell's pins
@@ -173,8 +204,12 @@ def main():
             for pin in order:
                 if pin in SUPPLIES:
                     nodes.append(pin)
-                elif pin in pins:
+                elif pins.get(pin):
                     nodes.append(pins[pin])
+                elif pin in outputs.get(cell, ()):
+                    nodes.append(open_node(name, pin, used))
+                elif pin in pins:
+                    raise ParseError(f"{cell} {name}: pin {pin} is left unconnected")
                 else:
                     raise ParseError(f"{cell} {name}: pin {pin} is missing from the netlist")
             lines += wrap([f"X{name}"] + nodes + [cell])

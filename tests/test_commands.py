@@ -71,3 +71,19 @@ def test_layout_target_runs_the_script():
     assert status == 0, output
     assert "layout/ishmarg_sa_slice.tcl" in output
     assert "doc/ishmarg_sa_slice.png" in output
+
+
+def test_flow_target_runs_the_script_into_build():
+    status, output = dry_run("flow")
+    assert status == 0, output
+    assert "flow/run.sh build/flow" in output.splitlines()
+
+
+def test_benches_get_the_routed_netlist():
+    status, output = dry_run("--always-make", "build/ctrl/ishmarg_ctrl.spice")
+    assert status == 0, output
+    lines = output.splitlines()
+    assert "flow/run.sh build/flow" in lines
+    writer = [line for line in lines if "synth/write_spice.py" in line]
+    assert len(writer) == 1 and "build/flow/ishmarg_ctrl_routed.v" in writer[0]
+    assert lines.index("flow/run.sh build/flow") < lines.index(writer[0])

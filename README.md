@@ -74,11 +74,11 @@ These parts are built:
 - the leaf cells as xschem schematics (bitcell, both replica cells, sense slice, write driver, predecoder gate and row driver)
 - the sense slice drawn in Magic Tcl, checked by KLayout's DRC and netgen's LVS, and extracted into every bench that holds it
 - the array, replica column, row decoder, column and macro as SPICE
-- the control logic in SystemVerilog, synthesised by Yosys to kit standard cells and written out as a SPICE subcircuit
+- the control logic in SystemVerilog, synthesised by Yosys to kit standard cells, placed and routed by ORFS and written out as a SPICE subcircuit
 - a testbench for every transistor row of the specification, the setup and hold bench, the crossings of the supply and temperature ranges, and the measurement scripts with their pytest tests
 - three planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row) and an input-pair finger wired to the other input in the layout (caught by LVS)
 
-These parts are not built yet, and each is listed in `signoff/pending`: the Python error-budget model and its agreement row, the logic's Icarus testbench and reset test, the OpenROAD flow, the datasheet with its longest CLK high time, and the planted faults in the model and the logic.
+These parts are not built yet, and each is listed in `signoff/pending`: the Python error-budget model and its agreement row, the logic's Icarus testbench and reset test, the datasheet with its longest CLK high time, and the planted faults in the model and the logic.
 
 ## Layout
 
@@ -89,6 +89,29 @@ The sense slice is the one drawn block. `make layout` runs layout/ishmarg_sa_sli
 DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extraction keeps capacitance only. The configuration signoff/ishmarg_sa_slice.toml judges DRC, LVS and extraction and holds the offset row on the extracted slice; signoff/ishmarg.toml names the same layout, so every macro and column bench simulates the extracted slice.
 
 The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (11,258 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,642 um2), about 18,900 um2 before the row decoder, the write drivers and wiring between blocks.
+
+## Control logic place and route
+
+The control logic is placed and routed by the stock OpenROAD flow (ORFS) of the ihp-sg13g2 platform, from the netlist of the project's own synthesis through detailed routing. The routed netlist, less its fill cells, is the subcircuit build/ctrl/ishmarg_ctrl.spice that every macro bench simulates, so `make ctrl` runs the flow whenever its inputs change. You need OpenROAD and ORFS under `FLOW_HOME` (default `/opt/orfs/flow`). The flow never writes there.
+
+Run it with `make flow`, which works in build/flow, or give the script a folder of your own (`flow/run.sh FOLDER`). It takes about 40 s and 50 CPU-seconds. It prints three figures, which the `flow` bench of signoff/ishmarg.toml judges:
+
+| Figure | What it is |
+|---|---|
+| setup_slack_ns | worst setup slack over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners |
+| hold_slack_ns | worst hold slack over the same corners |
+| violations | detailed routing's DRC violations plus the nets that check_antennas finds |
+
+Each corner is timed in its own OpenROAD session on the routed database, with parasitics extracted by the platform's OpenRCX rules (nominal RC) and a 5% derate, early and late. The constraints are in flow/ishmarg_ctrl.sdc. CLK has a 10 ns period, and each output carries the load of the blocks that it drives. The inputs pass latches that are open while CLK is low, so the datasheet's setup of 1.0 ns and hold of 0.3 ns are input delays of 9.0 ns (max) and 0.3 ns (min) from the rising edge. A latch that borrows time is judged at its closing edge, by the borrow that it had left. A flow step that fails, or a report that is missing or cannot be read, makes the script exit non-zero.
+
+The `flow` bench gave a worst setup slack of -0.143 ns, which misses, a worst hold slack of 0.043 ns and no violation. The setup miss is the path from CE through the request latch to RDF's flip-flop at the slow corner. That flip-flop is clocked by the edge that closes the latch, and the port buffers and a placement buffer add about 0.25 ns to the path. The flow's own timing repair does not see this path, because OpenSTA breaks the loop there. On the routed netlist the timing bench gives 0 errors at tt, but at ss_cold RDF never rises, so no read senses and the bench gives no figure. A run with `DONT_BUFFER_PORTS=1` met setup (0.058 ns) and missed hold (-0.059 ns) at the slow corner, and its netlist gave 0 errors at ss_cold.
+
+The flow is set up as follows:
+
+- ORFS synthesises with its own Yosys script, and OpenROAD cannot link the netlist that it writes from this RTL (the string value of the `dont_touch` attribute stops it), so the flow starts from build/ctrl/ishmarg_ctrl.v.
+- The four kept cells and the nets WLE_RD, WLE_WR, CLKS and CLK are dont_touch. Clock trees are built only below the latch gate and the write clock gate, because the tree builder would move the kept cells' CLK pins.
+- The latch gate is timed from CLK alone, since its output falls as soon as CLK rises. OpenSTA breaks the loops through the enables and the latches by cutting real data arcs, so the timing sessions take the gate's enable inputs off their nets first.
+- Slow and fast corners, hold margin, clock tree, tracks, routing layer adjustment, fill cells and timing repair after the tree follow the ihp-sg13g2 notes of `signoff help closing`.
 
 ## Ports
 
@@ -133,6 +156,7 @@ Other targets run one bench at one point in the same way (`make march`, `make ac
 | spice/ | SPICE assemblies: row, array, replica column, row decoder, column, macro |
 | layout/ | Magic Tcl script that draws the sense slice, and its snapshot script |
 | rtl/, synth/ | control logic and its synthesis to kit standard cells |
+| flow/ | ORFS configuration, constraints and the script that places, routes and times the control logic |
 | benches/ | ngspice benches, and bench stimulus in benches/stim/ (written by `ishmarg.stimulus`) |
 | ishmarg/ | Python measurement scripts |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
