@@ -94,3 +94,24 @@ def test_budget_reads_the_committed_parameters():
     status, output = dry_run("budget")
     assert status == 0, output
     assert "ishmarg.model budget" in output
+def test_flow_target_runs_the_script_into_build():
+    status, output = dry_run("flow")
+    assert status == 0, output
+    assert "flow/run.sh build/flow" in output.splitlines()
+
+
+def test_routed_netlist_is_written_by_the_same_generator():
+    status, output = dry_run("--always-make", "build/ctrl/ishmarg_ctrl_routed.spice")
+    assert status == 0, output
+    lines = output.splitlines()
+    assert "flow/run.sh build/flow" in lines
+    writer = [line for line in lines if "synth/write_spice.py" in line]
+    assert len(writer) == 1 and "build/flow/ishmarg_ctrl_routed.v" in writer[0]
+    assert lines.index("flow/run.sh build/flow") < lines.index(writer[0])
+
+
+def test_benches_get_the_synthesised_netlist():
+    status, output = dry_run("--always-make", "build/ctrl/ishmarg_ctrl.spice")
+    assert status == 0, output
+    writer = [line for line in output.splitlines() if "synth/write_spice.py" in line]
+    assert len(writer) == 1 and "build/ctrl/ishmarg_ctrl.v" in writer[0]
