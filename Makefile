@@ -26,7 +26,7 @@ include mk/layout.mk
 setup: build/.setup
 build/.setup: pyproject.toml
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 	@touch $@
 
 # Leaf schematics to SPICE
@@ -135,10 +135,38 @@ model: build
 budget: setup
 	$(PYTHON) -m ishmarg.model budget
 
-# Datasheet, not built yet
-datasheet:
-	@echo "$@: the datasheet is not built yet; signoff/pending lists it" >&2
-	@exit 1
+# Datasheet from the sign-off run, outside CI
+# DATASHEET_RUN names the run behind the tables, for example
+# DATASHEET_RUN="whole .ci/run of commit abc1234".
+DATASHEET_RUN ?=
+DATASHEET_FOLDERS := build/signoff/ishmarg
+DATASHEET_SLICE := build/signoff/ishmarg_sa_slice
+DATASHEET_EXTRA_RUN = make datasheet at commit $$(git rev-parse --short HEAD)
+.PHONY: datasheet-run datasheet-standby datasheet-read
+
+datasheet: datasheet-run datasheet-standby datasheet-read
+	$(PYTHON) -m ishmarg.datasheet $(DATASHEET_FOLDERS) --slice $(DATASHEET_SLICE) --run "$(DATASHEET_RUN)" \
+		--standby build/datasheet/standby --waves build/datasheet/read_ssc \
+		--extra-run "$(DATASHEET_EXTRA_RUN)" --output doc/datasheet.md
+
+datasheet-run:
+	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: name the sign-off run, for example" \
+		"DATASHEET_RUN=\"whole .ci/run of commit abc1234\"" >&2; exit 1; }
+	@for folder in $(DATASHEET_FOLDERS) $(DATASHEET_SLICE); do test -f $$folder/spec/values.csv || \
+		{ echo "datasheet: $$folder holds no sign-off tables; run make signoff first" >&2; exit 1; }; done
+
+# Extra runs for the datasheet
+# signoff sim exits 1 when a figure misses a row, and the hot corners always miss the
+# standby limit set at tt, so status 1 is let through here and the datasheet fails
+# on a run that left no figure. Any other status fails at once.
+# The read is pinned to ss_cold's own supply and temperature. Without --at, signoff
+# sim also runs the other points of the read-margin rows at ss_cold, and the one at
+# 0.9 V always stops.
+datasheet-standby: build
+	signoff sim $(CONFIG) standby --corner ff_hot,fs_hot -j 2 --out build/datasheet/standby || test $$? -eq 1
+datasheet-read: build
+	signoff sim $(CONFIG) read_margin --corner ss_cold --at vdd=1.08 --at temp=-40 -j 1 \
+		--out build/datasheet/read_ssc || test $$? -eq 1
 
 clean:
 	rm -rf build

@@ -94,3 +94,27 @@ def test_budget_reads_the_committed_parameters():
     status, output = dry_run("budget")
     assert status == 0, output
     assert "ishmarg.model budget" in output
+
+
+def test_datasheet_makes_its_extra_runs_before_the_page():
+    status, output = dry_run("datasheet", "DATASHEET_RUN=whole .ci/run of commit abc1234")
+    assert status == 0, output
+    standby = signoff_line(output, "standby")
+    assert "--corner ff_hot,fs_hot -j 2 --out build/datasheet/standby" in standby
+    read = signoff_line(output, "read_margin")
+    assert "--corner ss_cold --at vdd=1.08 --at temp=-40" in read
+    assert "--out build/datasheet/read_ssc" in output
+    start = output.index("ishmarg.datasheet")
+    assert output.index(standby) < start and output.index(read) < start
+    page = output[start:]
+    assert '--run "whole .ci/run of commit abc1234"' in page
+    assert "build/signoff/ishmarg --slice build/signoff/ishmarg_sa_slice" in page
+    assert "--standby build/datasheet/standby --waves build/datasheet/read_ssc" in page
+    assert "--output doc/datasheet.md" in page
+
+
+def test_datasheet_asks_for_the_run_it_names():
+    result = subprocess.run(["make", "--no-print-directory", "datasheet-run", "DATASHEET_RUN="], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "name the sign-off run" in result.stderr

@@ -1,0 +1,3 @@
+datasheet test deck without a high time
+.param rise1=20n
+.end

@@ -1,0 +1,2 @@
+[point.tt_27C
+process = tt

@@ -158,7 +158,8 @@ The specification's commands run as written. `CORNER` takes a process (tt, ss, f
 | `make sa-offset SEED=7` | the offset of the one mismatch draw of the slice that the seed chooses |
 | `make layout` | draws the slice into build/layout/ and writes doc/ishmarg_sa_slice.png |
 | `make pex-read CORNER=ff TEMP=105` | read margin on the extracted slice at one point |
-| `make budget`, `make model`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
+| `make budget`, `make model` | not built yet; each stops with a message, and signoff/pending lists them |
+| `make datasheet DATASHEET_RUN="whole .ci/run of commit abc1234"` | runs standby at ff_hot and fs_hot and one read at ss_cold into build/datasheet/, then writes doc/datasheet.md and its plots from the sign-off runs in build/signoff/ and the model's parameters (outside CI) |
 
 Other targets run one bench at one point in the same way (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, `make timing`). `make crossings` runs the read-margin and timing benches at the four supply and temperature crossings of every process and at 0.9 V, slow, 27 C, and writes doc/crossings.md; it is not part of CI.
 
