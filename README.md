@@ -223,7 +223,7 @@ The specification's commands run as written. `CORNER` takes a process (tt, ss, f
 | `make model` | the model bench at every corner and two crossings, gathered into ishmarg/model_parameters.toml (about 25 CPU-minutes) |
 | `make budget` | the budget table at every fitted point, from the committed parameters |
 | `python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105` | each term of the budget, the margin and the failure probability at one point |
-| `make datasheet` | not built yet; it stops with a message, and signoff/pending lists it |
+| `make datasheet DATASHEET_RUN="whole .ci/run of commit abc1234"` | runs standby at ff_hot and fs_hot and one read at ss_cold into build/datasheet/, then writes doc/datasheet.md and its plots from the sign-off runs in build/signoff/ and the model's parameters (outside CI; not yet made from a sign-off run) |
 
 Other targets run one bench at one point in the same way (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, `make timing`). `make crossings` runs the read-margin and timing benches at the four supply and temperature crossings of every process and at 0.9 V, slow, 27 C, and writes doc/crossings.md; it is not part of CI.
 
