@@ -74,11 +74,13 @@ These parts are built:
 - the leaf cells as xschem schematics (bitcell, both replica cells, sense slice, write driver, predecoder gate and row driver)
 - the sense slice drawn in Magic Tcl, checked by KLayout's DRC and netgen's LVS, and extracted into every bench that holds it
 - the array, replica column, row decoder, column and macro as SPICE
-- the control logic in SystemVerilog, synthesised by Yosys to kit standard cells, placed and routed by ORFS and written out as a SPICE subcircuit
-- a testbench for every transistor row of the specification, the setup and hold bench, the crossings of the supply and temperature ranges, and the measurement scripts with their pytest tests
-- three planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row) and an input-pair finger wired to the other input in the layout (caught by LVS)
+- the control logic in SystemVerilog, synthesised by Yosys to kit standard cells and written out as a SPICE subcircuit, with its Icarus testbench and reset test, and placed and routed by the stock ORFS flow
+- a testbench for every transistor row of the specification, the setup and hold bench, the bench that holds a read high for the longest stated time, the crossings of the supply and temperature ranges, and the measurement scripts with their pytest tests
+- the error-budget model in Python, its bench against the extracted column and its fitted parameters
+- the datasheet generator (`make datasheet`)
+- five planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row), a data-cell read stack drawn at 2 um (caught by the read-margin row, and moving the model's read-current fit), WD flip-flops without their reset (caught by the reset test) and an input-pair finger wired to the other input in the layout (caught by LVS)
 
-These parts are not built yet, and each is listed in `signoff/pending`: the Python error-budget model and its agreement row, the logic's Icarus testbench and reset test, the datasheet with its longest CLK high time, and the planted faults in the model and the logic.
+These parts are not finished, and each is listed in `signoff/pending`: doc/datasheet.md has not been made from a whole sign-off run, the macro benches simulate the synthesised rather than the routed control netlist (the routed one misses setup on the read flag), and the whole CI needs more than 200 CPU-minutes.
 
 ## Layout
 

@@ -113,3 +113,11 @@ At ss, 0.9 V, 27 C the extracted slice no longer reads in the column benches: th
 ## Precharge still on after the word line rose
 
 At ss_cold the slices' precharge PMOS stayed on until 1.6 ns after the rising edge, 1.1 ns after RWL had risen, because synthesis drove PRE_N (about 160 fF across 16 slices and the column wire) from an sg13g2_and3_1. RBL and VREF lost about a fifth of their discharge time: the read margin at ss_cold was 62.5 mV. The model showed it first, because its window taken from the word line alone overstated the column's difference by a third. PRE_N now comes from a kept sg13g2_buf_4, and the precharge releases 1.0 ns after the edge (the slice's own PREG gating takes the rest). The read margin at ss_cold rose to 78.4 mV (model bench at ss_cold, extracted slice).
+
+## Read flag setup after place and route
+
+The stock flow's port buffers and a placement buffer add about 0.25 ns to the path from CE through the request latch to the read flag's flip-flop, which is clocked by the edge that closes that latch. At the slow corner with the 5% derate setup misses by 0.141 ns (flow bench), and with the routed netlist in the timing bench no read senses at ss_cold, because RDF never rises. Without port buffers setup was met (0.058 ns) and hold missed (-0.059 ns). The macro benches keep the synthesised netlist until the read flag samples a signal that settles before the latch closes.
+
+## Model against the column at ss, 1.08 V, 105 C
+
+At that crossing the model's margin is 41.71 mV against 34.93 mV on the extracted column, 19.4% apart, outside the 15% that the agreement row holds at the five corners (make model). The model reads high at every point, by 4 to 10 mV of difference, because it does not carry the word line's coupling into RBL at the start of a read, the lag of the input nodes behind a falling VREF through the pass gates, or the kick that isolation gives each input node. Those terms weigh most where the margin is smallest.
