@@ -33,11 +33,11 @@ The sense slice is simulated from its extracted layout in every bench that holds
 | Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at ff_hot and fs_hot in that CI run; at tt, ss_cold and sf_cold in `signoff sim` runs of commit 6ca8d10 (about 41 CPU-minutes each) |
 | Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt, in a `signoff sim` run of commit 6ca8d10 (about 46 CPU-minutes) |
 | Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 2.90 mV | sa_offset, tt, 40 samples, in both configurations |
-| Read margin, worst-leakage column | at least 30 mV at every corner | tt 121.1, ss_cold 62.5, ff_hot 149.2, sf_cold 92.0, fs_hot 61.9 mV | read_margin at each corner |
-| Access, CLK to Q | at most 6 ns at ss_cold | 6.529 ns, missed | access, ss_cold |
+| Read margin, worst-leakage column | at least 30 mV at every corner | tt 132.7, ss_cold 78.4, ff_hot 158.6, sf_cold 107.1, fs_hot 70.8 mV | read_margin at each corner, whole .ci/run of 536c151 (kept PRE_N buffer) |
+| Access, CLK to Q | at most 6 ns at ss_cold | 6.522 ns, missed | access, ss_cold, whole .ci/run of 536c151 |
 | Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
 | Standby current of the whole macro | at most 300 nA at tt | 122.8 nA | standby, tt |
-| Read energy per access, 100 MHz | at most 4 pJ at tt | 17.98 pJ, missed | energy, tt |
+| Read energy per access, 100 MHz | at most 4 pJ at tt | 18.02 pJ, missed (write 5.01 pJ) | energy, tt, whole .ci/run of 536c151 |
 | Stretch: offset sigma | at most 3 mV | 2.90 mV | sa_offset, tt, 40 samples |
 | Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | no figure: the column bench stops there | read_margin, ss_cold at 0.9 V and 27 C |
 
@@ -51,8 +51,12 @@ The project's own rows come from the design review and the crossings, in the sam
 | Word-line enables low before the first latched address bit moves | at least 0 ns | 0.954 ns at tt, 0.649 ns at ff_hot | ctrl_race at each corner |
 | Peak of a write word line never selected | at most 100 mV | 0.32 mV at tt, 0.37 mV at ff_hot | ctrl_race at each corner |
 | Bits read back wrong, every input valid only from 1.0 ns before to 0.3 ns after the rising edge | 0 | 0 at each of the five corners | timing at each corner |
-| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 28.0 mV, missed | read_margin |
-| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 286.7 mV | read_margin |
+| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 34.93 mV | read_margin, whole .ci/run of 536c151 |
+| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 293.55 mV | read_margin, whole .ci/run of 536c151 |
+| Reads of a 1 and a 0 with CLK held high 12 ns | 0 errors at ff, 105 C and -40 C | 0 errors at both | long_high, whole .ci/run of 536c151 (at 14 ns a 0 reads as 1 at ff, 1.32 V, -40 C) |
+| Model read margin against the extracted column | at most 15% at every corner | tt 5.29, ss_cold 4.75, ff_hot 8.65, sf_cold 4.15, fs_hot 13.63% | model, whole .ci/run of 536c151 |
+| Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | logic, whole .ci/run of 536c151 |
+| Worst setup and hold slack, slow and fast, 5% derate; routing violations | at least 0 ns; 0 | setup -0.141 ns (missed), hold 0.036 ns, 0 violations | flow, whole .ci/run of 536c151 |
 | SE pulses in each measured read | exactly 1 | 1 at every corner | read_margin at each corner |
 | Sense window end before the next rising edge | at least 2 ns | 2.57 ns at ss_cold, 3.42 ns at tt | read_margin at each corner |
 | Sense window end at ss, 0.9 V, 27 C | at least 2 ns | no figure: the column bench stops there | read_margin |
