@@ -585,9 +585,8 @@ def model_sweeps(path):
     for label, point in order:
         low = max(SUPPLY_START, point["supply_min"])
         high = min(SUPPLY_STOP, point["supply_max"])
-        supplies = [float(value) for value in np.round(np.arange(low, high + 1e-9, SUPPLY_STEP), 4)]
         try:
-            terms = [model.budget(point, supply) for supply in supplies]
+            supplies, terms = model.supply_sweep(point, low, high, SUPPLY_STEP)
             own = model.budget(point, point["vdd"])
         except model.ModelError as error:
             raise DatasheetError(f"model point {label}: {error}") from error

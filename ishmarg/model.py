@@ -508,14 +508,19 @@ def show_budget(args):
     return 0
 
 
+def supply_sweep(point, start, stop, step):
+    """Supplies of a grid from start to stop, and the budget of a fitted point at each."""
+    supplies = [float(value) for value in np.round(np.arange(start, stop + 1e-9, step), 4)]
+    return supplies, [budget(point, supply) for supply in supplies]
+
+
 def sweep(args):
     """Margin and failure probability of one point against supply, as CSV."""
     try:
         point = select_point(load_parameters(args.parameters), args.corner, args.temp)
-        supplies = np.round(np.arange(args.start, args.stop + 1e-9, args.step), 4)
+        supplies, budgets = supply_sweep(point, args.start, args.stop, args.step)
         print("vdd,margin_mv,dv_mv,p_read,p_macro")
-        for supply in supplies:
-            terms = budget(point, float(supply))
+        for supply, terms in zip(supplies, budgets):
             print(f"{supply:g},{terms['margin_mv']:.3f},{terms['dv_mv']:.3f},{terms['p_read']:.4g},"
                   f"{terms['p_macro']:.4g}")
     except ModelError as error:
