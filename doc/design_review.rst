@@ -26,7 +26,7 @@ Plan review
      - One slice on VREF in the read-margin bench, so VREF falls at about 1.9 times the read-0 rate
      - high
      - ishmarg_column carries the other 15 slices on VREF
-     - read_margin netlist (ishmarg_column holds the 15 slices)
+     - read_margin netlist (ishmarg_column holds the 15 slices); the model takes the VREF capacitance from the idle column with its 16 slices, and model_agreement holds it to the column: 4.15 to 13.63% over the five corners (whole .ci/run of 536c151)
    * - DR3
      - refcell0 tied only RS's gate high, so KR and KD fight RS at about 10 uA a cell
      - high
@@ -56,7 +56,7 @@ Plan review
      - A read whose CLK stays high discharges RBL and VREF to near 0 V
      - medium
      - The datasheet states the longest CLK high time; standby is entered after an idle cycle
-     - standby bench enters standby after an idle cycle; the longest-high-time target is not built yet (listed in signoff/pending)
+     - standby bench enters standby after an idle cycle; long_high holds a read of a 1 and a 0 high for the stated 12 ns at ff, 1.32 V, 105 C and -40 C, 0 errors (row longest_high_read, whole .ci/run of 536c151); at 14 ns a 0 reads as 1 at -40 C (signoff sim of long_high)
    * - DR9
      - The march transient takes 17 to 35 minutes with the default solver
      - medium
@@ -93,7 +93,7 @@ Second review
      - No configuration requires the drawn slice, so offset, margin and access can pass on the schematic alone
      - high
      - The drawn slice gets its own configuration of kind analog with the offset row, and its layout key here
-     - not built yet; listed in signoff/pending
+     - signoff/ishmarg_sa_slice.toml (DRC, LVS, extraction and sa_offset on the extracted slice, SIGNOFF PASS in the whole .ci/run of 536c151); signoff/ishmarg.toml names the layout, so every macro and column bench simulates the extracted slice
    * - SR5
      - A systematic latch offset is removed by the sigma statistic and never paid for in the margin
      - medium
@@ -115,7 +115,7 @@ Review of the first landing
      - The 0.15/0.5 um read stack discharges RBL to near 0 V and VREF below the input pair's threshold at ff, 1.32 V, -40 C
      - high
      - The read stack of the bitcell and both replica cells is 0.15/1.0 um, which cuts the read current from 34.6 to 19.4 uA at ff, 1.32 V, -40 C and from 13.4 to 8.0 uA at ss_cold (DC stack current, RBL and gate at VDD)
-     - read_margin at ff_hot (166.3 mV) and ss_cold (77.6 mV); the fast, cold, high-supply crossing is listed in signoff/pending
+     - read_margin at ff_hot (158.60 mV) and ss_cold (78.40 mV), and the row read_margin_ff_cold at ff, 1.32 V, -40 C (293.55 mV), all in the whole .ci/run of 536c151
    * - L2
      - Read energy near 4 pJ, and the energy bench never reads the costliest word
      - medium
