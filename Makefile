@@ -42,7 +42,7 @@ build/xschem/%.spice: xschem/%.sch
 stim: setup
 	$(PYTHON) -m ishmarg.stimulus benches/stim
 
-build: setup netlists ctrl layout
+build: setup netlists ctrl ctrl-routed layout
 
 test: build
 	$(PYTHON) -m pytest -q

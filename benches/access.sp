@@ -1,5 +1,5 @@
 ishmarg clock-to-data read access
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_row.spice
 .include $ROOT/spice/ishmarg_array.spice
 .include $ROOT/spice/ishmarg_refcol.spice
@@ -11,7 +11,10 @@ ishmarg clock-to-data read access
 * against the project's 1e-4 and gave the same bitline levels within 2 mV.
 * The shunts and trtol 3 are the solver aids of the patterns bench, which stopped
 * on 2.5e-22 s steps without them.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3
+* Trapezoidal integration took a quarter less CPU than gear on the access bench at tt
+* and moved its figures by under 1 ps; patterns read back with 0 errors under it at tt,
+* ss_cold, ff_hot and sf_cold.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3 method=trap
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating
@@ -36,7 +39,7 @@ cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
 
-.save v(clk) v(q15) v(vdd) v(xdut.xsa15.se) v(xdut.xsa15.outp) v(xdut.xsa15.outn)
+.save v(clk) v(q15) v(vdd) v(xdut.se) v(xdut.xsa15.outp) v(xdut.xsa15.outn)
 .tran 0.2n {tstop} uic
 
 .control
@@ -60,7 +63,7 @@ let t_out = -1
 meas tran t_rise when v(clk)=$&half rise=1 td=49n
 meas tran t_fall when v(clk)=$&half fall=1 td=49n
 meas tran t_q when v(q15)=$&half rise=1 td=49n
-meas tran t_se when v(xdut.xsa15.se)=$&half rise=1 td=49n
+meas tran t_se when v(xdut.se)=$&half rise=1 td=49n
 meas tran t_out when first_out=$&half fall=1 td=49n
 if (t_rise < 49n) | (t_rise > 51n) | (t_fall < t_rise) | (t_fall > 60n)
   echo "access: no clock edges found for the read of 1 at 50 ns"
@@ -95,7 +98,7 @@ let t_out = -1
 meas tran t_rise when v(clk)=$&half rise=1 td=69n
 meas tran t_fall when v(clk)=$&half fall=1 td=69n
 meas tran t_q when v(q15)=$&half fall=1 td=69n
-meas tran t_se when v(xdut.xsa15.se)=$&half rise=1 td=69n
+meas tran t_se when v(xdut.se)=$&half rise=1 td=69n
 meas tran t_out when first_out=$&half fall=1 td=69n
 if (t_rise < 69n) | (t_rise > 71n) | (t_fall < t_rise) | (t_fall > 80n)
   echo "access: no clock edges found for the read of 0 at 70 ns"

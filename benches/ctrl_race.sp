@@ -1,16 +1,16 @@
 ishmarg falling-edge address race, control and decoder
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_rowdec.spice
 
 * supply, control and decoder
 vdd VDD 0 {vdd}
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N
-+ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N CLKS RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
++ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
 xdec RA0 RA1 RA2 RA3 WLE_RD WLE_WR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD 0 ishmarg_rowdec
 
 * macro loads: a word line carries 16 cells, 8 replica cells on RWL and its
-* wire; PRE_N, CLKS and RDF reach 16 slices
+* wire; PRE_N and RDF reach the sense timer over 96 um of wire
 crwl0 RWL0 0 60f
 crwl1 RWL1 0 60f
 crwl2 RWL2 0 60f
@@ -43,9 +43,8 @@ cwwl12 WWL12 0 42f
 cwwl13 WWL13 0 42f
 cwwl14 WWL14 0 42f
 cwwl15 WWL15 0 42f
-cpre PRE_N 0 90f
-cclks CLKS 0 60f
-crdf RDF 0 40f
+cpre PRE_N 0 21f
+crdf RDF 0 21f
 
 * clock and inputs through 200 ohm, inputs changing 0.3 ns after each rise
 * Cycles: write row 5, read row 9, write row 12, read row 3, idle.

@@ -1,5 +1,5 @@
 ishmarg read energy
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_row.spice
 .include $ROOT/spice/ishmarg_array.spice
 .include $ROOT/spice/ishmarg_refcol.spice
@@ -36,7 +36,7 @@ cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
 
-.save i(vdd) v(vdd) v(clk) v(xdut.rbl15) v(xdut.vref) v(xdut.xsa15.se)
+.save i(vdd) v(vdd) v(clk) v(xdut.xsa15.inp) v(xdut.xsa15.inn) v(xdut.se)
 .tran 0.2n {tstop} uic
 
 .control
@@ -78,18 +78,20 @@ end
 let write_pj = -1e12*write_charge*supply/2
 
 * Take the swings in the read of 0000 at 110 ns, which follows a read of FFFF
+* They are taken on slice 15's sampled input nodes, because VREF itself moves with the
+* isolation edges just after sampling.
 let t_rise = -1
 let t_se = -1
 meas tran t_rise when v(clk)=$&half rise=1 td=109n
-meas tran t_se when v(xdut.xsa15.se)=$&half rise=1 td=109n
+meas tran t_se when v(xdut.se)=$&half rise=1 td=109n
 if (t_rise < 109n) | (t_rise > 111n) | (t_se < t_rise) | (t_se > 120n)
   echo "energy: SE of slice 15 did not rise before 120 ns in the read of 0000"
   quit 1
 end
-meas tran rbl_precharged find v(xdut.rbl15) at=$&t_rise
-meas tran rbl_sensed find v(xdut.rbl15) at=$&t_se
-meas tran vref_precharged find v(xdut.vref) at=$&t_rise
-meas tran vref_sensed find v(xdut.vref) at=$&t_se
+meas tran rbl_precharged find v(xdut.xsa15.inp) at=$&t_rise
+meas tran rbl_sensed find v(xdut.xsa15.inp) at=$&t_se
+meas tran vref_precharged find v(xdut.xsa15.inn) at=$&t_rise
+meas tran vref_sensed find v(xdut.xsa15.inn) at=$&t_se
 
 let read_pj = -1e12*charge*supply/6
 let rbl_swing_mv = 1e3*(rbl_precharged - rbl_sensed)

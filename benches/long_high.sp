@@ -1,5 +1,5 @@
 ishmarg read with the longest CLK high time
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_refcol.spice
 .include $ROOT/spice/ishmarg_rowdec.spice
 .include $ROOT/spice/ishmarg_column.spice
@@ -22,12 +22,12 @@ ishmarg read with the longest CLK high time
 * supply, control, decoder and one column with 16 slices on VREF
 vdd VDD 0 PWL(0 0 2n {vdd})
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N
-+ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N CLKS RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
++ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
 xdec RA0 RA1 RA2 RA3 WLE_RD WLE_WR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD 0 ishmarg_rowdec
 xcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WD0 PRE_N CLKS RDF Q VDD 0 ishmarg_column
++ WD0 PRE_N CLK RDF Q VDD 0 ishmarg_column
 cq Q 0 20f
 cwd WD1 0 15f
 
@@ -81,7 +81,7 @@ rd15 LOW D15 200
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
-.save v(vdd) v(q) v(xcol.xsa.inp) v(xcol.xsa.inn) v(xcol.xsa.se)
+.save v(vdd) v(q) v(xcol.xsa.inp) v(xcol.xsa.inn) v(xcol.se)
 .tran 0.1n {tstop} uic
 
 .control
@@ -104,8 +104,8 @@ if q0 gt half
 end
 
 * Difference left on the input nodes as SE rises
-meas tran tse1 when v(xcol.xsa.se)=$&half rise=1 td=$&fall1
-meas tran tse0 when v(xcol.xsa.se)=$&half rise=1 td=$&fall2
+meas tran tse1 when v(xcol.se)=$&half rise=1 td=$&fall1
+meas tran tse0 when v(xcol.se)=$&half rise=1 td=$&fall2
 meas tran inp1 find v(xcol.xsa.inp) at=$&tse1
 meas tran inn1 find v(xcol.xsa.inn) at=$&tse1
 meas tran inp0 find v(xcol.xsa.inp) at=$&tse0

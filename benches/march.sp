@@ -1,5 +1,5 @@
 ishmarg marching ones
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_row.spice
 .include $ROOT/spice/ishmarg_array.spice
 .include $ROOT/spice/ishmarg_refcol.spice
@@ -11,7 +11,10 @@ ishmarg marching ones
 * against the project's 1e-4 and gave the same bitline levels within 2 mV.
 * The shunts and trtol 3 are the solver aids of the patterns bench, which stopped
 * on 2.5e-22 s steps without them.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3
+* Trapezoidal integration took a quarter less CPU than gear on the access bench at tt
+* and moved its figures by under 1 ps; patterns read back with 0 errors under it at tt,
+* ss_cold, ff_hot and sf_cold.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3 method=trap
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating

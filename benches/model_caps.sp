@@ -5,24 +5,26 @@ ishmarg model, RBL and VREF capacitance in evaluation
 * probe currents and the time they flow
 .param rbl_probe=3.5u
 .param vref_probe=50u
-.param probe_start=6n
-.param probe_stop=40n
+.param probe_start=14n
+.param probe_stop=48n
 .csparam rbl_probe = {rbl_probe}
 .csparam vref_probe = {vref_probe}
 .csparam probe_start = {probe_start}
 .csparam probe_stop = {probe_stop}
 
 * column as in the high phase of a read: pass gates on, SE low, every word line low
-* Precharge runs with CLKS low for the first 4 ns, as in a low phase, and
-* then stops as a read starts, so that RBL and VREF float.
+* Precharge runs with CLK low for the first 12 ns and then stops as a read
+* starts, so that RBL and VREF float. The slices' 0.6 um precharge devices take
+* longer than a low phase to charge the column from 0 V: after 4 ns VREF was
+* still 27 mV down at ss_cold.
 vdd VDD 0 PWL(0 0 1n {vdd})
 vlow LOW 0 0
-vpre PRE_N 0 PWL(0 0 4n 0 4.1n {vdd})
-vclks CLKS 0 PWL(0 0 4n 0 4.1n {vdd})
-vrdf RDF 0 PWL(0 0 4n 0 4.1n {vdd})
+vpre PRE_N 0 PWL(0 0 12n 0 12.1n {vdd})
+vclk CLK 0 PWL(0 0 12n 0 12.1n {vdd})
+vrdf RDF 0 PWL(0 0 12n 0 12.1n {vdd})
 xcol LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
-+ LOW PRE_N CLKS RDF Q VDD 0 ishmarg_column
++ LOW PRE_N CLK RDF Q VDD 0 ishmarg_column
 cq Q 0 20f
 
 * cells hold the worst-leakage pattern of the read-margin bench

@@ -1,5 +1,5 @@
 ishmarg checkerboard and inverse read-back
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_row.spice
 .include $ROOT/spice/ishmarg_array.spice
 .include $ROOT/spice/ishmarg_refcol.spice
@@ -15,7 +15,10 @@ ishmarg checkerboard and inverse read-back
 * which no read or write can see. trtol 3 tightens the step control: with the
 * completion-ended slice the run at ff_hot stopped at 15.46 ns on the same kind of step,
 * in a quiet stretch, at node CLK; trtol 3 or reltol 5e-4 got past it.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3
+* Trapezoidal integration took a quarter less CPU than gear on the access bench at tt
+* and moved its figures by under 1 ps; patterns read back with 0 errors under it at tt,
+* ss_cold, ff_hot and sf_cold.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3 method=trap
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating

@@ -1,5 +1,5 @@
 ishmarg write cut by reset, read-back of the other words
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_row.spice
 .include $ROOT/spice/ishmarg_array.spice
 .include $ROOT/spice/ishmarg_refcol.spice

@@ -1,6 +1,7 @@
 ishmarg sense slice input noise, static estimate
-* Estimate only: a static copy of the slice, biased as evaluation starts with its pass gates on,
-* gets a .noise run over 1 kHz to 1/(2 T), because ngspice has no periodic noise analysis.
+* Estimate only: a static copy of the slice, biased as evaluation starts, gets a .noise run
+* over 1 kHz to 1/(2 T), because ngspice has no periodic noise analysis. The pass gates are off
+* then, so the sampled kT/C of the input nodes is added to the pair's noise.
 
 * VREF level at sense time, set by the read-margin script
 .param cm_level=1.02
@@ -15,36 +16,32 @@ ishmarg sense slice input noise, static estimate
 
 * supply, slice and Q load
 vdd VDD 0 {vdd}
-xslice RBL VREF PRE_N CLKS RDF Q VDD 0 ishmarg_sa_slice
+xslice RBL VREF TAP TAPB SE PREG DONE Q VDD 0 ishmarg_sa_slice
 cq Q 0 20f
 
-* control pins just after the falling edge
-vpre pre_source 0 {vdd}
-rpre pre_source PRE_N 200
-vclks clks_source 0 0
-rclks clks_source CLKS 200
-vrdf rdf_source 0 {vdd}
-rrdf rdf_source RDF 200
+* timer lines just after the falling edge, precharge off
+vpreg preg_source 0 {vdd}
+rpreg preg_source PREG 200
+rdone VDD DONE 100k
 
 * inputs at the common level, the noise input on the RBL side
+* The isolated input nodes are forced through 1 ohm, so the noise is referred to INP - INN.
 vrbl rbl_source 0 dc {cm_level} ac 1
 rrbl rbl_source RBL 200
+rinp rbl_source xslice.inp 1
 vref vref_source 0 {cm_level}
 rref vref_source VREF 200
+rinn vref_source xslice.inn 1
 
-* pass gates on, tail on, outputs at their reset level
-* These inner nets are forced through 1 ohm against the slice's own drivers, because the
-* state wanted (gates still open with SE already high) never lasts in the real sequence.
-vtap tap_source 0 {vdd}
-rtap tap_source xslice.tap 1
-vtapb tapb_source 0 0
-rtapb tapb_source xslice.tapb 1
+* pass gates off, tail on, outputs at their reset level
+* The outputs are forced through 1 ohm against the slice's own devices, because the
+* state wanted (tail on with the outputs still at reset) never lasts in the real sequence.
+vtap tap_source 0 0
+rtap tap_source TAP 1
+vtapb tapb_source 0 {vdd}
+rtapb tapb_source TAPB 1
 vse se_source 0 {vdd}
-rse se_source xslice.se 1
-* the second tail still off, as at the start of evaluation: less tail current,
-* less gain in the pair, more noise referred to the input than with both tails on
-vsed sed_source 0 0
-rsed sed_source xslice.sed 1
+rse se_source SE 1
 voutp outp_source 0 {vdd}
 routp outp_source xslice.outp 1
 voutn outn_source 0 {vdd}
@@ -74,7 +71,7 @@ if not (supply gt 0)
 end
 let tail_ua = -1e6*(i(voutp) + i(voutn))
 let temperature = @rrbl[temp]
-print v(xslice.inp) v(xslice.inn) v(xslice.xp) v(xslice.xn) v(xslice.se) v(xslice.tap) v(xslice.tapb)
+print v(xslice.inp) v(xslice.inn) v(xslice.xp) v(xslice.xn) v(se) v(tap) v(tapb)
 if abs(v(xslice.inp) - cm_level) gt 10m or abs(v(xslice.inn) - cm_level) gt 10m
   echo "error: input nodes not at the common level"
   let failures = failures + 1
@@ -83,7 +80,7 @@ if v(xslice.xp) lt supply - 10m or v(xslice.xn) lt supply - 10m or tail_ua lt 1
   echo "error: pair drains not at their reset level or no tail current"
   let failures = failures + 1
 end
-if v(xslice.se) lt supply - 10m or v(xslice.tap) lt supply - 10m or v(xslice.tapb) gt 10m
+if v(se) lt supply - 10m or v(tap) gt 10m or v(tapb) lt supply - 10m
   echo "error: forced nets not held"
   let failures = failures + 1
 end
@@ -104,8 +101,6 @@ set band_top = "$&band_top"
 set band_bottom = "$&band_bottom"
 
 * Take the transfer from the RBL source to the input nodes
-* The noise is referred to INP - INN, where the read margin takes its signal, so the
-* rise of the source-referred density above the sampling network's pole is removed.
 ac dec 20 $band_bottom $band_top
 let sampling_gain = abs(v(xslice.inp) - v(xslice.inn))
 set ac_plot = "$curplot"
@@ -140,6 +135,8 @@ set cinp = -1
 set cinn = -1
 alter lxp = 1p
 alter lxn = 1p
+alter rinp = 1e12
+alter rinn = 1e12
 alter @vrbl[acmag] = 0
 alter @iprobep[acmag] = 1
 ac lin 1 10meg 10meg
@@ -156,12 +153,12 @@ set cinn = "$&cinn"
 * number leaves it there and fails the checks below.
 setplot const
 let density_min = -1
-let noise_mv = -1
+let amplifier_noise_mv = -1
 let source_noise_mv = -1
 let cinp_ff = -1
 let cinn_ff = -1
 let density_min = $density_min
-let noise_mv = 1e3*$node_total
+let amplifier_noise_mv = 1e3*$node_total
 let source_noise_mv = 1e3*$source_total
 let cinp_ff = 1e15*$cinp
 let cinn_ff = 1e15*$cinn
@@ -170,7 +167,7 @@ if not (density_min gt 0)
   echo "error: noise analysis failed or gave no positive density"
   quit 1
 end
-if not (noise_mv gt 0 and noise_mv lt 1000 and source_noise_mv gt 0 and source_noise_mv lt 1000)
+if not (amplifier_noise_mv gt 0 and amplifier_noise_mv lt 1000 and source_noise_mv gt 0 and source_noise_mv lt 1000)
   echo "error: total input noise is not a positive finite figure"
   quit 1
 end
@@ -180,12 +177,14 @@ if not (cinp_ff gt 1 and cinn_ff gt 1)
 end
 let kt = boltz*($temperature + 273.15)
 let ktc_mv = 1e3*sqrt(kt/($cinp) + kt/($cinn))
+let noise_mv = sqrt(amplifier_noise_mv^2 + ktc_mv^2)
 echo "noise estimate from a static .noise analysis, not a periodic one"
 echo "tail_ua = $tail_ua"
 echo "band_top_ghz = $&band_top_ghz"
 echo "cinp_ff = $&cinp_ff"
 echo "cinn_ff = $&cinn_ff"
 echo "ktc_mv = $&ktc_mv"
+echo "amplifier_noise_mv = $&amplifier_noise_mv"
 echo "source_noise_mv = $&source_noise_mv"
 echo "noise_mv = $&noise_mv"
 rusage time

@@ -13,22 +13,24 @@ ishmarg sense slice input offset
 
 * supply, slice and Q load
 vdd VDD 0 {vdd}
-xslice RBL VREF PRE_N CLKS RDF Q VDD 0 ishmarg_sa_slice
+xslice RBL VREF TAP TAPB SE PREG DONE Q VDD 0 ishmarg_sa_slice
 cq Q 0 20f
 
-* CLKS at the macro's 100 MHz and 50% duty
-* A 1 ns high phase saved CPU, but on the drawn slice at 0.9 V it was too short to clear
-* the completion bit, which the macro's 5 ns high phase does.
-vclks clks_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
-rclks clks_source CLKS 200
+* sense timer lines at 100 MHz, clock falling at 6 ns, 16 ns, ...
+* TAP falls, TAPB and SE rise together on the falling edge. SE ends 1.5 ns later and TAP
+* closes 0.3 ns after that. PREG falls 0.3 ns after SE and rises with the next rising edge.
+vtap tap_source 0 pulse({vdd} 0 6.05n 100p 100p 1.7n {period})
+rtap tap_source TAP 200
+vtapb tapb_source 0 pulse(0 {vdd} 6.05n 100p 100p 1.7n {period})
+rtapb tapb_source TAPB 200
+vse se_source 0 pulse(0 {vdd} 6.05n 100p 100p 1.4n {period})
+rse se_source SE 200
+vpreg preg_source 0 pulse({vdd} 0 6.35n 100p 100p 4.55n {period})
+rpreg preg_source PREG 200
 
-* PRE_N leads CLKS by 100 ps, because CLKS comes through one more buffer
-vpre pre_source 0 pulse(0 {vdd} 0.9n 100p 100p 4.9n {period})
-rpre pre_source PRE_N 200
-
-* read flag set just after the first rising edge
-vrdf rdf_source 0 pwl(0 0 1.2n 0 1.3n {vdd})
-rrdf rdf_source RDF 200
+* completion line, pulled up as the timer does, with its wire and 15 other slices
+rdone VDD DONE 50k
+cdone DONE 0 25f
 
 * VREF held, RBL set before each cycle by the search below
 vref vref_source 0 {vref_level}
@@ -36,7 +38,7 @@ rref vref_source VREF 200
 vrbl rbl_source 0 dc {vref_level}
 rrbl rbl_source RBL 200
 
-.save v(q) v(vdd) v(clks) v(xslice.inp) v(xslice.inn) v(xslice.se)
+.save v(q) v(vdd) v(se) v(done) v(xslice.inp) v(xslice.inn)
 .tran 0.25n 260n
 
 .control
@@ -56,7 +58,7 @@ let high[0] = span
 let high[1] = span
 let low_dv = 0*vector(2) - 1
 let high_dv = 0*vector(2) - 1
-let done = 0*vector(2)
+let finished = 0*vector(2)
 let search = -1
 let offset_level = 0
 let edge_margin = 1
@@ -80,24 +82,34 @@ while cycle lt cycles_max
     stop when time > $&t_decide
     resume
   end
-  let t_edge = -1
-  meas tran t_edge when v(clks)=$&half fall=1 from=$&t_fall to=$&t_decide > /dev/null
-  let t_next = t_edge + 5e-9
+  let t_next = t_fall + 5e-9
   let t_se = -1
   let t_se_end = -1
   let se_again = -10
   let q_level = -10
-  meas tran t_se when v(xslice.se)=$&half rise=1 from=$&t_fall to=$&t_decide > /dev/null
-  meas tran t_se_end when v(xslice.se)=$&half fall=1 from=$&t_fall to=$&t_decide > /dev/null
+  meas tran t_se when v(se)=$&half rise=1 from=$&t_fall to=$&t_decide > /dev/null
+  meas tran t_se_end when v(se)=$&half fall=1 from=$&t_fall to=$&t_decide > /dev/null
   meas tran q_level find v(q) at=$&t_decide > /dev/null
-  if t_edge lt 0 or t_se lt 0 or t_se_end lt t_se or q_level lt -5
+  if t_se lt 0 or t_se_end lt t_se or q_level lt -5
     echo "error: no sense-enable pulse ended before the next edge, or no Q, in cycle $&cycle"
+    quit 1
+  end
+
+  * Check that the slice held DONE low in reset and released it before SE fell
+  let t_reset = t_fall - 0.1e-9
+  let t_late = t_se_end - 10e-12
+  let done_reset = 10
+  let done_late = -10
+  meas tran done_reset find v(done) at=$&t_reset > /dev/null
+  meas tran done_late find v(done) at=$&t_late > /dev/null
+  if done_reset gt half or done_late lt half
+    echo "error: DONE at $&done_reset V in reset and $&done_late V at the end of SE in cycle $&cycle"
     quit 1
   end
   * Look for a second pulse from 20 ps after the first one ends, because the
   * interpolated maximum at the crossing itself can read a hair above half supply
   let t_after = t_se_end + 20e-12
-  meas tran se_again max v(xslice.se) from=$&t_after to=$&t_decide > /dev/null
+  meas tran se_again max v(se) from=$&t_after to=$&t_decide > /dev/null
   if se_again gt half
     echo "error: SE rose again after its pulse in cycle $&cycle"
     quit 1
@@ -129,15 +141,15 @@ while cycle lt cycles_max
       let low_dv[search] = dv
     end
     if high[search] - low[search] lt 2.1*span/2^steps
-      let done[search] = 1
+      let finished[search] = 1
     end
   end
-  if done[0] and done[1]
+  if finished[0] and finished[1]
     break
   end
 
   * Choose the next cycle's input
-  if done[decision]
+  if finished[decision]
     let search = -2
     let offset_level = (1 - 2*decision)*span
   else
@@ -148,7 +160,7 @@ while cycle lt cycles_max
   alter vrbl dc = $&rbl_level
   let cycle = cycle + 1
 end
-if not (done[0] and done[1])
+if not (finished[0] and finished[1])
   echo "error: the search found no two trip points in $&cycle cycles"
   quit 1
 end

@@ -1,5 +1,5 @@
 ishmarg standby current
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_row.spice
 .include $ROOT/spice/ishmarg_array.spice
 .include $ROOT/spice/ishmarg_refcol.spice
@@ -11,7 +11,9 @@ ishmarg standby current
 * against the project's 1e-4 and gave the same bitline levels within 2 mV.
 * The shunts and trtol 3 are the solver aids of the patterns bench, which stopped
 * on 2.5e-22 s steps without them.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3
+* reltol 5e-4: with 1e-3 the run at ff_hot stopped at 0.6 ns on a 2.5e-21 s step at
+* node CLK. At tt both gave the same current within 0.03%.
+.option klu reltol=5e-4 rshunt=1e12 trtol=3
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating

@@ -1,5 +1,5 @@
 ishmarg input setup and hold, control, decoder and one column
-.include $ROOT/build/ctrl/ishmarg_ctrl.spice
+.include $ROOT/build/ctrl/ishmarg_ctrl_routed.spice
 .include $ROOT/spice/ishmarg_refcol.spice
 .include $ROOT/spice/ishmarg_rowdec.spice
 .include $ROOT/spice/ishmarg_column.spice
@@ -12,12 +12,12 @@ ishmarg input setup and hold, control, decoder and one column
 * operating point of the latches and cells does not converge.
 vdd VDD 0 PWL(0 0 2n {vdd})
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N
-+ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N CLKS RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
++ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD 0 ishmarg_ctrl
 xdec RA0 RA1 RA2 RA3 WLE_RD WLE_WR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD 0 ishmarg_rowdec
 xcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WD0 PRE_N CLKS RDF Q VDD 0 ishmarg_column
++ WD0 PRE_N CLK RDF Q VDD 0 ishmarg_column
 cq Q 0 20f
 cwd1 WD1 0 1f
 cwd2 WD2 0 1f
@@ -55,7 +55,7 @@ cwd15 WD15 0 1f
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
-.save v(vdd) v(clk) v(q) v(wd0) v(xcol.xsa.se)
+.save v(vdd) v(clk) v(q) v(wd0) v(xcol.se)
 + v(xcol.xc3.q) v(xcol.xc6.q) v(xcol.xc9.q) v(xcol.xc12.q)
 .tran 0.1n {tstop} uic
 
@@ -91,7 +91,7 @@ while slot lt 4
 
   * Find the read's sense enable in its low phase
   let tse = -1
-  meas tran tse when v(xcol.xsa.se)=$&half rise=$&count
+  meas tran tse when v(xcol.se)=$&half rise=$&count
   if tse lt edge + 5e-9 or tse gt edge + 8e-9
     echo "error: sense enable $&count at $&tse s is not in the low phase after $&edge s"
     let failures = failures + 1

@@ -35,9 +35,8 @@ set_false_path -from [get_ports RST_N]
 # transistor level, so they carry loads and no output delay.
 set_load 0.010 [get_ports RA*]
 set_load 0.060 [get_ports {WLE_RD WLE_WR}]
-set_load 0.090 [get_ports PRE_N]
-set_load 0.150 [get_ports CLKS]
-set_load 0.040 [get_ports RDF]
+set_load 0.021 [get_ports PRE_N]
+set_load 0.021 [get_ports RDF]
 set_load 0.005 [get_ports WD*]
 
 # Derate

@@ -494,7 +494,10 @@ def write_energies(runs, config):
         if not base.is_dir():
             continue
         for folder in point_folders(run.folder, ENERGY_BENCH):
-            log = folder / "run.log"
+            # A command bench logs to command.log, a deck to run.log
+            log = folder / "command.log"
+            if not log.exists():
+                log = folder / "run.log"
             text = read_input(log, "energy log", DatasheetError)
             try:
                 value = column.read_figures(text, ["write_pj"], str(log))["write_pj"]
@@ -545,7 +548,7 @@ def read_waves(folder, config):
 def last_read(time, waves):
     """Start, sense time, end and bit of the last read that the waveforms hold."""
     half = float(np.max(waves["v(vdd)"])) / 2
-    senses = column.crossings(time, waves["v(xcol.xsa.se)"], half, True)
+    senses = column.crossings(time, waves["v(xcol.se)"], half, True)
     rises = column.crossings(time, waves["v(clk)"], half, True)
     if senses.size == 0:
         raise DatasheetError("the read waveforms hold no SE pulse")
@@ -638,7 +641,7 @@ def plot_read(time, waves, start, end, path):
     nanoseconds = 1e9 * time[keep]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5.6), sharex=True,
                                           gridspec_kw={"height_ratios": [1, 1.6]})
-    for name, label in (("v(clk)", "CLK"), ("v(xcol.xsa.se)", "SE")):
+    for name, label in (("v(clk)", "CLK"), ("v(xcol.se)", "SE")):
         upper.plot(nanoseconds, waves[name][keep], label=label)
     for name, label in (("v(xcol.rbl)", "RBL"), ("v(xcol.vref)", "VREF"),
                         ("v(xcol.xsa.inp)", "INP (from RBL)"), ("v(xcol.xsa.inn)", "INN (from VREF)")):
@@ -804,8 +807,8 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
         "the 1.2 V MOS devices of IHP SG13G2. Each word is one row of sixteen 10T read-decoupled cells, so a read "
         "does not disturb the stored bit. A read lets the selected row discharge sixteen single-ended read bitlines "
         "(RBL) while CLK is high, and a replica column discharges the reference VREF at half that rate. On the "
-        "falling edge each column's sense slice samples RBL and VREF, fires a StrongARM latch and drives Q, "
-        "which holds until the next read.",
+        "falling edge one sense timer has every column's sense slice sample RBL and VREF, fire a StrongARM "
+        "latch and drive Q, which holds until the next read.",
         f"Every figure names the run that made it. A figure that misses its limit is marked missed, with the "
         f"limit beside it. A row that the runs did not measure is shown as not measured only where "
         f"{pending_path} lists it."

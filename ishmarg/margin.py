@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 COLUMN_DECK = ROOT / "benches" / "read_margin.sp"
 OFFSET_DECK = ROOT / "benches" / "sa_offset.sp"
 NOISE_DECK = ROOT / "benches" / "sa_noise.sp"
+WINDOW_DECK = ROOT / "benches" / "sa_window.sp"
 SIGMAS = 6
-WINDOW_COLUMNS = ["v(vdd)", "v(clk)", "v(xcol.xsa.se)", "v(xcol.rbl)", "v(xcol.vref)", "v(xcol.xsa.inp)", "v(xcol.xsa.inn)"]
+WINDOW_COLUMNS = ["v(vdd)", "v(clk)", "v(xcol.se)", "v(xcol.rbl)", "v(xcol.vref)", "v(xcol.xsa.inp)", "v(xcol.xsa.inn)"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = r"^\.param\s+{name}\s*=.*$"
@@ -47,6 +48,17 @@ def margin(dv_mv, offset_systematic_mv, offset_sigma_mv, noise_mv):
         if value < 0:
             raise MarginError(f"{name} of {value} mV is negative")
     return dv_mv - abs(offset_systematic_mv) - SIGMAS * math.hypot(offset_sigma_mv, noise_mv)
+
+
+def history(inp_after0, inn_after0, inp_after1, inn_after1):
+    """How far the difference of a read of 1 after a 0 lies from that of a read of 1 after a 1."""
+    return abs((inp_after0 - inn_after0) - (inp_after1 - inn_after1))
+
+
+def check_reads(read_errors, margin_mv):
+    """A wrong read must come with a margin below zero, or the figures contradict each other."""
+    if read_errors > 0 and margin_mv >= 0:
+        raise MarginError(f"{read_errors:g} reads came out wrong with {margin_mv:.2f} mV of margin")
 
 
 def systematic_offset(trip_up_mv, trip_down_mv):
@@ -134,7 +146,7 @@ def window_figures(path, sense_times):
     nodes = [waves[name] for name in WINDOW_COLUMNS[3:]]
     figures = []
     for t_se in sense_times:
-        pulses, edge = sense_window(time, waves["v(clk)"], waves["v(xcol.xsa.se)"], supply, t_se)
+        pulses, edge = sense_window(time, waves["v(clk)"], waves["v(xcol.se)"], supply, t_se)
         # Evaluation is the high phase that ends at the read's falling edge
         fall = falls[falls <= t_se][-1]
         earlier = rises[rises < fall]
@@ -197,27 +209,33 @@ def main(argv=None):
     try:
         offset_sigma_mv = float(environment["offset_sigma_mv"])
 
-        # Read 1, 0, 1, 0 through the column
-        column = simulate(COLUMN_DECK, ["tse1", "tse0", "inp1", "inn1", "inp0", "inn0", "vref_se",
-                                        "tap_to_precharge_ns"], workdir, header, netlist)
+        # Read 1, 0, 1, 1, 0 through the column
+        column = simulate(COLUMN_DECK, ["tse1", "tse11", "tse0", "inp1", "inn1", "inp11", "inn11", "inp0", "inn0",
+                                        "vref_se", "tap_to_precharge_ns", "read_errors"], workdir, header, netlist)
         dv_mv = 1e3 * worst_difference(column["inp1"], column["inn1"], column["inp0"], column["inn0"])
+        history_mv = 1e3 * history(column["inp1"], column["inn1"], column["inp11"], column["inn11"])
 
         # One SE pulse in each measured read, ended before the next edge, no overshoot
         print("margin: checking the sense windows", flush=True)
-        windows = window_figures(workdir / "window.txt", [column["tse1"], column["tse0"]])
-        for bit, (pulses, edge, high) in zip((1, 0), windows):
-            print(f"se_pulses_read{bit} = {pulses}", flush=True)
+        windows = window_figures(workdir / "window.txt", [column["tse1"], column["tse11"], column["tse0"]])
+        print(f"se_pulses_read1 = {windows[0][0]}", flush=True)
+        print(f"se_pulses_read0 = {windows[2][0]}", flush=True)
         end_to_edge_ns, overshoot_mv = worst_window(windows)
 
         # Systematic offset of the nominal slice at VREF's level, ramped both ways
-        offset = simulate(OFFSET_DECK, ["trip_up_mv", "trip_down_mv", "equal_se_end_to_edge_ns"], workdir,
-                          header, netlist, {"vref_level": column["vref_se"]})
+        offset = simulate(OFFSET_DECK, ["trip_up_mv", "trip_down_mv"], workdir, header, netlist,
+                          {"vref_level": column["vref_se"]})
         offset_mv = systematic_offset(offset["trip_up_mv"], offset["trip_down_mv"])
+
+        # Window end of the timer and the nominal slice with RBL equal to VREF
+        equal = simulate(WINDOW_DECK, ["equal_se_end_to_edge_ns"], workdir, header, netlist,
+                         {"vref_level": column["vref_se"]})
 
         # Noise of a static copy at the start of evaluation
         noise = simulate(NOISE_DECK, ["noise_mv"], workdir, header, netlist, {"cm_level": column["vref_se"]})
 
         result = margin(dv_mv, offset_mv, offset_sigma_mv, noise["noise_mv"])
+        check_reads(column["read_errors"], result)
     except (MarginError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -226,12 +244,14 @@ def main(argv=None):
     print(f"tap_to_precharge_ns = {column['tap_to_precharge_ns']:.4f}")
     print(f"se_end_to_edge_ns = {end_to_edge_ns:.3f}")
     print(f"overshoot_mv = {overshoot_mv:.2f}")
-    print(f"equal_se_end_to_edge_ns = {offset['equal_se_end_to_edge_ns']:.3f}")
+    print(f"equal_se_end_to_edge_ns = {equal['equal_se_end_to_edge_ns']:.3f}")
     print(f"dv_mv = {dv_mv:.2f}")
+    print(f"history_mv = {history_mv:.2f}")
     print(f"trip_up_mv = {offset['trip_up_mv']:.2f}")
     print(f"trip_down_mv = {offset['trip_down_mv']:.2f}")
     print(f"offset_systematic_mv = {offset_mv:.2f}")
     print(f"noise_mv = {noise['noise_mv']:.3f}")
+    print(f"read_errors = {column['read_errors']:g}")
     print(f"margin_mv = {result:.2f}")
     return 0
 

@@ -202,8 +202,10 @@ def reset_write_sequence():
     return [idle(), cut] + [read(row) for row in range(16) if row != RESET_ROW]
 
 
+# Row 0 holds 1 and row 1 holds 0. The reads of 1 at 40 ns and 50 ns follow a 0 and a 1,
+# so the two show what the previous read leaves on the input nodes.
 def read_margin_sequence():
-    return [idle(), read(0), read(1), read(0), read(1), idle()]
+    return [idle(), read(0), read(1), read(0), read(0), read(1), idle()]
 
 
 # Rows 6 and 9, and 3 and 12, have opposite addresses, so an address that

@@ -5,191 +5,115 @@ set outdir [file normalize [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOU
 
 # Device table: type, total w, l, drawn fingers, drain, gate, source
 # A capacitor (type c) lists its top plate as drain. MINP and MINN are
-# drawn with four fingers each in one strip so that they share one
-# centroid, and MLNP and MLNN with two wide fingers so that both fit one
-# row; LVS compares the total width.
+# drawn with all their fingers in one strip so that they share one
+# centroid. MLNP and MLNN take two wide fingers and MLPP and MLPN one,
+# so that each pair fits one row; LVS compares the total width.
 set devices {
-    MPRE    p 2    0.13 2  RBL   PREG  VDD
-    MPREF   p 2    0.13 2  VREF  PREG  VDD
-    MNPASS  n 1    0.13 1  RBL   TAP   INP
-    MPPASS  p 2    0.13 1  INP   TAPB  RBL
-    MNTAP   n 1    0.13 1  VREF  TAP   INN
-    MPTAP   p 2    0.13 1  INN   TAPB  VREF
-    CINP    c 4.5  12   1  INP   -     VSS
-    CINN    c 4.5  12   1  INN   -     VSS
-    MINP    n 10   0.7  4  XP    INP   TAIL
-    MINN    n 10   0.7  4  XN    INN   TAIL
-    MLNP    n 8    0.3  2  OUTN  OUTP  XP
-    MLNN    n 8    0.3  2  OUTP  OUTN  XN
-    MLPP    p 3    0.2  2  OUTN  OUTP  VDD
-    MLPN    p 3    0.2  2  OUTP  OUTN  VDD
-    MTAIL   n 2.5  0.5  1  TAIL  SE    VSS
-    MTAILD  n 4    0.13 2  TAIL  SED   VSS
-    MRON    p 1    0.13 1  OUTN  SE    VDD
-    MROP    p 1    0.13 1  OUTP  SE    VDD
-    MRXP    p 0.5  0.13 1  XP    SE    VDD
-    MRXN    p 0.5  0.13 1  XN    SE    VDD
-    MXDP    p 0.6  0.13 1  XDET  SEB   VDD
-    MXDN1   n 0.3  0.13 1  XDET  XP    XDM1
-    MXDN2   n 0.3  0.13 1  XDM1  XN    VSS
-    MXDN3   n 0.3  0.13 1  XDET  XN    XDM2
-    MXDN4   n 0.3  0.13 1  XDM2  XP    VSS
-    MXIP    p 0.3  0.13 1  SEDB  XDET  VDD
-    MXIN    n 0.5  0.13 1  SEDB  XDET  VSS
-    MSDP1   p 2    0.13 1  SDM   SEB   VDD
-    MSDP2   p 2    0.13 1  SED   SEDB  SDM
-    MSDN1   n 0.5  0.13 1  SED   SEB   VSS
-    MSDN2   n 0.3  0.13 1  SED   SEDB  VSS
-    MBN1P   p 1.5  0.13 1  DN    OUTN  VDD
-    MBN1N   n 1.3  0.13 1  DN    OUTN  VSS
-    MBP1P   p 1.5  0.13 1  DP    OUTP  VDD
-    MBP1N   n 1.3  0.13 1  DP    OUTP  VSS
-    MDBP    p 0.5  0.13 1  DNB   DN    VDD
-    MDBN    n 3    0.13 2  DNB   DN    VSS
-    MQP     p 6    0.13 3  Q     DNB   VDD
-    MQN     n 4    0.13 2  Q     DP    VSS
+    MPRE    p 0.6  0.13 1  RBL   PREG  VDD
+    MPREF   p 0.6  0.13 1  VREF  PREG  VDD
+    MNPASS  n 0.3  0.13 1  RBL   TAP   INP
+    MPPASS  p 0.6  0.13 1  INP   TAPB  RBL
+    MNTAP   n 0.3  0.13 1  VREF  TAP   INN
+    MPTAP   p 0.6  0.13 1  INN   TAPB  VREF
+    CINP    c 4.5  3    1  INP   -     VSS
+    CINN    c 4.5  3    1  INN   -     VSS
+    MINP    n 20   0.3  8  XP    INP   TAIL
+    MINN    n 20   0.3  8  XN    INN   TAIL
+    MLNP    n 4    0.3  2  OUTN  OUTP  XP
+    MLNN    n 4    0.3  2  OUTP  OUTN  XN
+    MLPP    p 2    0.2  1  OUTN  OUTP  VDD
+    MLPN    p 2    0.2  1  OUTP  OUTN  VDD
+    MTAIL   n 2.5  0.13 2  TAIL  SE    TAILM
+    MTAILB  n 2.5  0.13 2  TAILM TAPB  VSS
+    MRON    p 0.15 0.13 1  OUTN  SE    VDD
+    MROP    p 0.15 0.13 1  OUTP  SE    VDD
+    MRXP    p 0.15 0.13 1  XP    SE    VDD
+    MRXN    p 0.15 0.13 1  XN    SE    VDD
+    MDONE1  n 0.5  0.13 1  DONE  OUTP  DONEM
+    MDONE2  n 0.5  0.13 1  DONEM OUTN  VSS
+    MBN1P   p 1    0.13 1  DN    OUTN  VDD
+    MBN1N   n 0.3  0.13 1  DN    OUTN  VSS
+    MBP1P   p 1    0.13 1  DP    OUTP  VDD
+    MBP1N   n 0.3  0.13 1  DP    OUTP  VSS
+    MDBP    p 0.3  0.13 1  DNB   DN    VDD
+    MDBN    n 1    0.13 1  DNB   DN    VSS
+    MQP     p 2    0.13 2  Q     DNB   VDD
+    MQN     n 1    0.13 1  Q     DP    VSS
     MKP1    p 0.3  0.13 1  QK    Q     VDD
     MKN1    n 0.3  0.13 1  QK    Q     VSS
     MKP2    p 0.15 0.5  1  Q     QK    VDD
     MKN2    n 0.15 0.5  1  Q     QK    VSS
-    MCN1    n 1    0.13 1  DONEB DN    CS1
-    MCN2    n 1    0.13 1  CS1   OUTP  VSS
-    MCN3    n 1    0.13 1  DONEB DP    CS2
-    MCN4    n 1    0.13 1  CS2   OUTN  VSS
-    MDIP    p 0.15 0.13 1  DONE  DONEB VDD
-    MDIN    n 0.3  0.13 1  DONE  DONEB VSS
-    MDFP    p 0.3  0.13 1  DONEB DONE  VDD
-    MDFN    n 0.3  0.13 1  DONEB DONE  VSS
-    MCLR1   n 0.5  0.13 1  DONE  CLKS  CL1
-    MCLR2   n 0.5  0.13 1  CL1   TAP   VSS
-    MOP1    p 0.3  0.13 1  WOFF  RDF   VDD
-    MOP2    p 1.2  0.13 1  OP1   DONEB VDD
-    MOP3    p 1.2  0.13 1  OP2   DN    OP1
-    MOP4    p 1.2  0.13 1  WOFF  DP    OP2
-    MON1    n 0.5  0.13 1  WOFF  RDF   OM
-    MON2    n 0.3  0.13 1  OM    DONEB VSS
-    MON3    n 0.3  0.13 1  OM    DN    VSS
-    MON4    n 0.3  0.13 1  OM    DP    VSS
-    MWP1    p 3    0.13 2  WM    WOFF  VDD
-    MWP2    p 3    0.13 2  TAPB  CLKS  WM
-    MWN1    n 0.5  0.13 1  TAPB  CLKS  VSS
-    MWN2    n 0.5  0.13 1  TAPB  WOFF  VSS
-    MTP     p 1    0.13 1  TAP   TAPB  VDD
-    MTN     n 0.5  0.13 1  TAP   TAPB  VSS
-    MSP1    p 0.5  0.13 1  SEB   TAPB  VDD
-    MSP2    p 1    0.13 1  SEB   DONEB VDD
-    MSN1    n 3    0.13 2  SEB   TAPB  SEM
-    MSN2    n 3    0.13 2  SEM   DONEB VSS
-    MEP     p 3    0.13 2  SE    SEB   VDD
-    MEN     n 1    0.13 1  SE    SEB   VSS
-    MHP0    p 0.6  0.13 1  HP    PRE_N VDD
-    MHP1    p 0.6  0.13 1  PREGB TAP   HP
-    MHP2    p 0.6  0.13 1  PREGB DONEB HP
-    MHP3    p 0.6  0.13 1  PREGB RDF   HP
-    MHN0    n 0.3  0.13 1  PREGB PRE_N VSS
-    MHN1    n 0.45 0.13 1  PREGB TAP   HM1
-    MHN2    n 0.45 0.13 1  HM1   DONEB HM2
-    MHN3    n 0.45 0.13 1  HM2   RDF   VSS
-    MPGP    p 1    0.13 1  PREG  PREGB VDD
-    MPGN    n 0.5  0.13 1  PREG  PREGB VSS
 }
 
 # Rows, bottom to top: name, type and diffusion strips {devices x flip}
 # A strip names devices whose fingers share one diffusion; a device named
 # once takes all its fingers. x is the left diffusion edge, + packs the
-# strip after the previous one, and flip starts from the first device's
-# source. Gates leave upward to the channel above the row, drains and
-# sources downward to the channel below it or to the row's rail.
+# strip after the previous one, C centres it on the slice's axis, =NAME
+# mirrors the strip of NAME about that axis, and flip starts from the
+# first device's source. Gates leave upward to the channel above the row,
+# drains and sources downward to the channel below it or to the row's rail.
 set rows {
     BOTTOM  n  {}
-    KEEPN   n  {{MKN1 0.50 0} {MKN2 + 0}}
-    QP      p  {{MKP1 0.50 0} {MKP2 + 0} {MQP + 1}}
-    QN      n  {{MHN0 0.50 0} {MDBN + 1} {MQN + 1} {MPGN + 0}}
-    DRIVEP  p  {{MDBP 0.50 0} {MPGP + 0} {MOP1 + 0}}
-    GATEN   n  {{MON1 0.50 0} {{MON2 MON3 MON4} + 0} {{MHN1 MHN2 MHN3} + 0}}
-    GATEP   p  {{{MOP2 MOP3 MOP4} 0.50 1} {{MHP0 MHP1 MHP2 MHP3} + 1}}
-    DONEN   n  {{MTN 0.50 0} {{MSN2 MSN1 MSN1 MSN2} + 1} {{MDFN MDIN} + 0}}
-    DONEP   p  {{{MTP MSP2} 0.50 0} {MSP1 + 0} {MDFP + 0} {MDIP + 0}}
-    DETECTN n  {{MBP1N 0.50 0} {{MCLR1 MCLR2} + 0} {{MCN2 MCN1 MCN3 MCN4} + 1}}
-    TAPBP   p  {{MBN1P 0.50 0} {{MWP1 MWP2 MWP2 MWP1} + 1} {MBP1P + 0}}
-    TAPBN   n  {{MSDN1 0.50 0} {MBN1N + 0} {{MWN1 MWN2} + 1} {MEN + 0}}
-    SEP     p  {{MXIP 0.50 0} {MEP + 1} {MXDP + 0} {{MSDP1 MSDP2} + 1}}
-    SEN     n  {{{MXDN2 MXDN1 MXDN3 MXDN4} 0.50 1} {MXIN + 0} {MSDN2 + 0}}
-    RESETP  p  {{MRXP 0.90 1} {MRON 1.95 0} {MROP 3.24 1} {MRXN 4.29 0}}
-    LATCHP  p  {{MLPP 1.30 1} {MLPN 3.24 1}}
-    TAILN   n  {{MTAIL 0.80 0} {MTAILD 3.40 1}}
-    LATCHN  n  {{MLNP 0.77 0} {MLNN 3.57 0}}
+    KEEPN   n  {{MKN1 0.55 0} {MKN2 + 1} {MDBN + 1} {MQN + 0}}
+    QP      p  {{MKP2 0.55 0} {MKP1 + 0} {MDBP + 0} {MQP + 1}}
+    DRIVEN  n  {{MBN1N 0.55 0} {{MDONE1 MDONE2} C 0} {MBP1N =MBN1N 1}}
+    DRIVEP  p  {{MLPP 0.55 0} {MBN1P + 0} {MBP1P =MBN1P 1} {MLPN =MLPP 1}}
+    LATCHN  n  {{MLNP 0.80 1} {MLNN =MLNP 1}}
+    RESETP  p  {{{MRON MRXP} 0.55 0} {{MRXN MROP} =MRON 0}}
     PAIR    n  {}
-    PASSN   n  {{MNPASS 1.90 1} {MNTAP 3.29 0}}
-    PASSP   p  {{MPPASS 1.80 0} {MPTAP 3.39 1}}
-    PRECHP  p  {{MPRE 1.20 1} {MPREF 3.48 1}}
+    PASSN   n  {{MNPASS 0.55 1} {{MTAILB MTAIL MTAIL MTAILB} C 1} {MNTAP =MNPASS 0}}
+    PASSP   p  {{MPPASS 0.55 0} {MPRE + 0} {MPREF =MPRE 1} {MPTAP =MPPASS 1}}
     TOP     n  {}
 }
 
 # Channel above each row: tracks bottom to top, nets sharing a track
+# VDD and VSS tracks are shields; they cross the whole width and join the
+# supply risers at the slice's edges.
 set channels {
-    BOTTOM  {{Q} {QK}}
-    KEEPN   {{Q} {QK}}
-    QP      {{QK} {DNB} {Q} {PREGB PREG}}
-    QN      {{PREGB} {PRE_N} {DP} {DN} {WOFF} {PREG} {DNB}}
-    DRIVEP  {{PREGB} {DN RDF} {WOFF OM}}
-    GATEN   {{RDF} {DONEB} {DN} {WOFF} {TAP} {PREGB} {DP} {HP}}
-    GATEP   {{RDF} {DONEB} {TAP DONE} {DN PRE_N} {SEB} {DP} {SEM}}
-    DONEN   {{TAPB} {DONEB} {TAP DONE} {SEB}}
-    DONEP   {{DONEB} {DONE} {TAPB} {DP}}
-    DETECTN {{CLKS} {OUTP} {OUTN} {DN} {DP} {TAP} {WM} {TAPB}}
-    TAPBP   {{WOFF OUTP} {OUTN} {CLKS} {TAPB} {SED} {DN} {SE}}
-    TAPBN   {{CLKS} {SEB} {SEDB} {OUTN OUTP} {WOFF} {XDET} {SED} {SE}}
-    SEP     {{SEB} {XDET SEDB} {SED}}
-    SEN     {{XDET SEDB} {OUTP} {XN} {XP} {OUTN}}
-    RESETP  {{SE} {OUTN OUTP}}
-    LATCHP  {{OUTN} {TAIL} {OUTP}}
-    TAILN   {{SED} {SE} {XP XN} {OUTN OUTP}}
-    LATCHN  {{OUTP} {OUTN} {XP XN}}
-    PAIR    {{INP INN} {RBL VREF}}
-    PASSN   {{TAP} {INP INN} {RBL VREF}}
-    PASSP   {{TAPB} {RBL VREF}}
-    PRECHP  {{PREG} {}}
+    BOTTOM  {{Q} {QK DNB}}
+    KEEPN   {{DN DP} {Q} {QK DNB}}
+    QP      {{Q} {QK DNB} {DN DP} {DONE}}
+    DRIVEN  {{OUTP} {OUTN} {DN DP}}
+    DRIVEP  {{OUTP} {OUTN} {XP XN}}
+    LATCHN  {{OUTN} {OUTP} {XP XN}}
+    RESETP  {{SE}}
+    PAIR    {{INP TAIL INN} {RBL TAILM VREF}}
+    PASSN   {{SE} {TAPB} {TAP} {VSS} {INP INN} {RBL VREF}}
+    PASSP   {{TAPB} {PREG} {VDD} {VREF}}
     TOP     {}
 }
+
+# Lines that cross the whole width, with the row whose channel carries
+# them, and the supply risers' x
+set lines {DONE QP SE RESETP TAP PASSN TAPB PASSP PREG PASSP VREF PASSP}
+set supplies {VSS 0.25 VDD 5.75}
 
 # Vertical Metal4 joins between the tracks of one net: net, x and
 # optionally the first and last row whose channel it joins
 set risers {
-    {PREG  3.00}
-    {TAP   2.55}
-    {TAPB  3.45}
-    {XP    1.10}
-    {XN    4.90}
-    {OUTN  1.55}
-    {OUTP  4.45}
-    {SE    2.00 BOTTOM TAILN}
-    {SE    4.00 BOTTOM TAILN}
-    {SED   5.80 BOTTOM TAILN}
-    {SED   0.20 TAILN TAILN}
-    {INP   0.65}
-    {INN   5.35}
-    {RBL   2.00 PAIR PASSP}
-    {VREF  4.00 PAIR PASSP}
-    {QK    0.20 BOTTOM QP}
-    {WOFF  0.20 QN TAPBN}
-    {Q     0.65 BOTTOM QP}
-    {DN    0.65 QN TAPBP}
-    {XDET  0.65 TAPBN SEN}
-    {PREGB 1.10 QP GATEN}
-    {SEB   1.10 GATEP SEP}
-    {SEB   4.90 TAPBN SEP}
-    {DNB   1.55 QP QN}
-    {RDF   1.55 DRIVEP GATEP}
-    {DP    2.00 QN DETECTN}
-    {PRE_N 3.45 QN GATEP}
-    {DONEB 5.35 GATEN DONEP}
-    {DONE  4.45 GATEP DONEP}
-    {CLKS  5.35 DETECTN TAPBN}
-    {SEDB  5.35 TAPBN SEN}
+    {Q     3.00 BOTTOM QP}
+    {QK    1.15 BOTTOM QP}
+    {DNB   4.40 BOTTOM QP}
+    {DN    0.70 KEEPN DRIVEN}
+    {DP    5.30 KEEPN DRIVEN}
+    {OUTN  1.60 DRIVEN LATCHN}
+    {OUTP  4.40 DRIVEN LATCHN}
+    {XP    1.15 DRIVEP LATCHN}
+    {XN    4.85 DRIVEP LATCHN}
+    {SE    3.00 RESETP PASSN}
+    {INP   0.70}
+    {INN   5.30}
+    {RBL   1.60 PAIR PASSP}
+    {VREF  4.40 PAIR PASSP}
+    {TAPB  2.50 PASSN PASSP}
+    {TAPB  3.50 PASSN PASSP}
+    {VSS   1.15 PASSN PASSN}
+    {VSS   4.85 PASSN PASSN}
+    {VSS   2.05 PASSN PASSN}
+    {VSS   3.95 PASSN PASSN}
 }
 
-set ports {RBL VREF PRE_N CLKS RDF Q VDD VSS}
+set ports {RBL VREF TAP TAPB SE PREG DONE Q VDD VSS}
 
 # Drawing helpers
 proc um {v} { return [format "%.3fum" [expr {round($v * 200.0) / 200.0}]] }
@@ -235,11 +159,12 @@ box values 0 0 0 0
 
 set width 6.0
 set rail_half 0.18
-set track_pitch 0.44
-set row_gap 0.22
+set track_pitch 0.43
+set row_gap 0.18
 set device_info {}
 set stubs_up {}
 set stubs_down {}
+set strip_left {}
 
 # Look up one column of the device table
 proc device_field {name field} {
@@ -263,6 +188,15 @@ proc strip_fingers {strip} {
         }
     }
     return $fingers
+}
+
+# Diffusion width of a strip as the kit's generator draws it
+# Fingers narrower than a contact get wider diffusion at the contacts
+proc strip_width {strip} {
+    set name [lindex $strip 0]
+    set l [device_field $name l]
+    set extra [expr {[device_field $name w] / [device_field $name nf] < 0.3 ? 0.06 : 0.0}]
+    return [expr {[llength [strip_fingers $strip]] * ($l + 0.38) + 0.30 + $extra}]
 }
 
 # Nets of the contacts along a strip, left to right; flip starts from
@@ -353,7 +287,7 @@ proc strip_terminals {name} {
 }
 
 # Rows and channels: y of each row's rail, device base and tracks
-set y 0.40
+set y 0.25
 set row_base {}
 set row_top {}
 set track_y {}
@@ -361,7 +295,7 @@ set row_type {}
 foreach {row type placements} $rows {
     dict set row_type $row $type
     set rail_y $y
-    set base [expr {$rail_y + $rail_half + ($row eq "PAIR" ? 0.45 : 0.30)}]
+    set base [expr {$rail_y + $rail_half + 0.30}]
     dict set row_base $row $base
     set top $base
     if {$row eq "PAIR"} {
@@ -369,21 +303,30 @@ foreach {row type placements} $rows {
         lassign [lrange $devices [expr {$index+2}] [expr {$index+4}]] w l nf
         set finger [expr {round(double($w) / $nf * 100.0) / 100.0}]
         set bbox [place_turned DUMMYB $finger $l 1 $base topc 1 botc 0]
-        set bbox [place_turned PAIR $finger $l [expr {2*$nf}] [expr {[lindex $bbox 3] + 0.3}] topc 1 botc 1]
-        set bbox [place_turned DUMMYT $finger $l 1 [expr {[lindex $bbox 3] + 0.3}] topc 1 botc 0]
-        set top [expr {[lindex $bbox 3] + 0.3}]
+        set bbox [place_turned PAIR $finger $l [expr {2*$nf}] [expr {[lindex $bbox 3] + 0.22}] topc 1 botc 1]
+        set bbox [place_turned DUMMYT $finger $l 1 [expr {[lindex $bbox 3] + 0.22}] topc 1 botc 0]
+        set top [lindex $bbox 3]
     }
     set right 0.26
     foreach placement $placements {
         lassign $placement strip x flip
-        if {$x eq "+"} { set x [expr {$right + 0.24}] }
+        set strip_w [strip_width $strip]
+        if {$x eq "+"} {
+            set x [expr {$right + 0.24}]
+        } elseif {$x eq "C"} {
+            set x [expr {($width - $strip_w) / 2.0}]
+        } elseif {[string index $x 0] eq "="} {
+            set x [expr {$width - [dict get $strip_left [string range $x 1 end]] - $strip_w}]
+        }
+        dict set strip_left [lindex $strip 0] $x
+        if {$x < $right + 0.23} { error "row $row: strip $strip overlaps the one before it" }
         set bbox [place_strip $strip $x $base $flip]
-        set right [expr {[lindex $bbox 2] - ($type eq "p" ? 0.31 : 0.0)}]
-        if {$right > 5.52} { error "row $row runs past the VDD strap at $strip, to $right" }
+        set right [expr {$x + $strip_w}]
+        if {$right > 5.46} { error "row $row runs into the VDD riser at $strip, to $right" }
         set top [expr {max($top, [lindex $bbox 3])}]
     }
     dict set row_top $row $top
-    set t [expr {$top + 0.36}]
+    set t [expr {$top + 0.30}]
     foreach track [dict get $channels $row] {
         foreach net $track {
             dict lappend track_y $net [list $row $t]
@@ -393,7 +336,7 @@ foreach {row type placements} $rows {
     set y [expr {$t - $track_pitch + 0.11 + $row_gap + $rail_half}]
     dict set row_rail $row $rail_y
 }
-set height [expr {$y - $rail_half + 0.2}]
+set height [expr {$rail_y + $rail_half + 0.12}]
 puts "placed [dict size $device_info] strips and the input pair in [expr {[llength $rows]/3}] rows"
 
 proc track_of {net row} {
@@ -405,25 +348,23 @@ proc track_of {net row} {
     error "net $net has no track above row $row"
 }
 
-# Supply rails, taps and wells
+# Supply rails and taps across the whole width
 foreach {row type placements} $rows {
     set rail_y [dict get $row_rail $row]
     set lo [expr {$rail_y - $rail_half}]
     set hi [expr {$rail_y + $rail_half}]
+    paint_rect metal1 0.0 $lo $width $hi
     if {$type eq "n"} {
-        paint_rect metal1 0.0 $lo 5.50 $hi
         paint_rect psd 0.60 [expr {$rail_y-0.15}] 5.40 [expr {$rail_y+0.15}]
         paint_rect psc 0.70 [expr {$rail_y-0.08}] 5.30 [expr {$rail_y+0.08}]
     } else {
-        paint_rect metal1 0.50 $lo $width $hi
         paint_rect nsd 0.60 [expr {$rail_y-0.15}] 5.40 [expr {$rail_y+0.15}]
         paint_rect nsc 0.70 [expr {$rail_y-0.08}] 5.30 [expr {$rail_y+0.08}]
     }
 }
-paint_rect metal1 0.0 0.0 0.30 $height
-paint_rect metal1 [expr {$width-0.30}] 0.0 $width $height
 
 # N wells over the PMOS rows, merged where two PMOS rows meet
+# They run to both edges so that the wells of abutted slices join.
 set names [dict keys $row_type]
 for {set i 0} {$i < [llength $names]} {incr i} {
     set row [lindex $names $i]
@@ -435,7 +376,7 @@ for {set i 0} {$i < [llength $names]} {incr i} {
     } else {
         set hi [expr {[dict get $row_top $row] + 0.32}]
     }
-    paint_rect nwell 0.30 $lo [expr {$width-0.30}] $hi
+    paint_rect nwell 0.0 $lo $width $hi
 }
 
 # Device terminals: sources to the rail, others by stub to a track
@@ -486,7 +427,10 @@ dict for {name info} $device_info {
     lassign $info l nf nets gates
     foreach net [concat $nets $gates] { dict incr terminal_count $net }
 }
+foreach net {XP XN TAIL INP INN} { dict incr terminal_count $net }
 
+# Stubs that cross a rail keep clear of the supply stacks at its ends
+set stack_clear 0.68
 foreach {row type placements} $rows {
     set rail_net [expr {$type eq "n" ? "VSS" : "VDD"}]
     set rail_y [dict get $row_rail $row]
@@ -504,6 +448,9 @@ foreach {row type placements} $rows {
             if {$net eq $rail_net} {
                 paint_rect metal1 [expr {$cx-0.13}] $rail_y [expr {$cx+0.13}] $cy
             } else {
+                if {$cx < $stack_clear || $cx > $width - $stack_clear} {
+                    error "row $row: the $net stub at $cx runs into a supply stack"
+                }
                 set below [row_below $row]
                 set ty [track_of $net $below]
                 paint_rect metal1 [expr {$cx-0.13}] [expr {$vy-0.21}] [expr {$cx+0.13}] [expr {max($cy,$vy+0.15)}]
@@ -557,13 +504,14 @@ dict for {key xs} $landings {
 }
 if {[llength $crossings]} { error [join $crossings \n] }
 
-# Input pair, fingers top to bottom A A B B B B A A
-# MINP takes the outer fingers and MINN the inner ones, so both share one
-# centroid. TAIL takes the odd contacts, so XP and XN each own two inner
-# drains of equal area. XP, TAIL and XN leave downward on Metal2 bars, INP
-# from the left gate ends and INN from the right ones upward; the XP and
-# XN bars, and the INP and INN bars, run equally far.
-set pair_row_below [row_below PAIR]
+# Input pair, finger pairs top to bottom A B B A, repeated
+# MINP takes the A pairs and MINN the B pairs, so both share one centroid.
+# TAIL takes the even contacts, so XP and XN each own the same number of
+# inner drains. XP and XN leave downward on Metal2 bars, past the reset
+# row to the tracks above the latch, and TAIL upward; INP leaves from the
+# left gate ends and INN from the right ones, upward. The XP and XN bars,
+# and the INP and INN bars, run equally far.
+set pair_rail [dict get $row_rail PAIR]
 findlabel PAIR/D0
 lassign [box values] sx s0y
 findlabel PAIR/G0
@@ -574,28 +522,47 @@ select clear
 set left_pad [expr {$px0 + ($px1 - $right_pad)}]
 set index [lsearch -exact $devices MINP]
 set pair_l [lindex $devices [expr {$index+3}]]
+set pair_nf [lindex $devices [expr {$index+4}]]
 set pitch [expr {$pair_l + 0.38}]
-set strip_nets {TAIL XP TAIL XN TAIL XN TAIL XP TAIL}
+set strip_nets {TAIL}
+set gate_sides {}
+for {set pair 0} {$pair < $pair_nf} {incr pair} {
+    set side [expr {$pair % 4 == 0 || $pair % 4 == 3 ? "left" : "right"}]
+    lappend strip_nets [expr {$side eq "left" ? "XP" : "XN"}] TAIL
+    lappend gate_sides [expr {2*$pair}] $side [expr {2*$pair + 1}] $side
+}
+set lowest [expr {2*$pair_nf - 1}]
 set bar_x [dict create XP 2.55 TAIL 3.00 XN 3.45]
 for {set i 0} {$i < [llength $strip_nets]} {incr i} {
     set net [lindex $strip_nets $i]
     via via1 [dict get $bar_x $net] [expr {$s0y - $i*$pitch}] h v
 }
-foreach net {XP TAIL XN} {
+foreach net {XP XN} {
     set bx [dict get $bar_x $net]
-    set ty [track_of $net [expr {$net eq "TAIL" ? "LATCHP" : $pair_row_below}]]
-    set first [lsearch -exact $strip_nets $net]
-    if {$net ne "TAIL"} { set first [lsearch -exact $strip_nets XP] }
-    set top_strip [expr {$s0y - $first*$pitch}]
+    set ty [track_of $net LATCHN]
+    set top_strip [expr {$s0y - [lsearch -exact $strip_nets XP]*$pitch}]
     paint_rect metal2 [expr {$bx-0.11}] $ty [expr {$bx+0.11}] $top_strip
     via via2 $bx $ty v h
-    reach $net [expr {$net eq "TAIL" ? "LATCHP" : $pair_row_below}] $bx
+    reach $net LATCHN $bx
 }
-foreach {finger side} {0 left 1 left 6 left 7 left 2 right 3 right 4 right 5 right} {
+set bx [dict get $bar_x TAIL]
+set ty [track_of TAIL PAIR]
+paint_rect metal2 [expr {$bx-0.11}] [expr {$s0y - ([llength $strip_nets]-1)*$pitch}] [expr {$bx+0.11}] $ty
+via via2 $bx $ty v h
+reach TAIL PAIR $bx
+foreach {finger side} $gate_sides {
     set gx [expr {$side eq "left" ? $left_pad : $right_pad}]
     via via1 $gx [expr {$g0y - $finger*$pitch}] v v
 }
-foreach {side net lowest} {left INP 7 right INN 7} {
+
+# Widen every gate pad outward, since a short finger's pad alone is under
+# the Metal1 minimum area
+for {set finger 0} {$finger < 2*$pair_nf} {incr finger} {
+    set gy [expr {$g0y - $finger*$pitch}]
+    paint_rect metal1 [expr {$left_pad-0.30}] [expr {$gy-0.13}] $left_pad [expr {$gy+0.13}]
+    paint_rect metal1 $right_pad [expr {$gy-0.13}] [expr {$right_pad+0.30}] [expr {$gy+0.13}]
+}
+foreach {side net} {left INP right INN} {
     set gx [expr {$side eq "left" ? $left_pad : $right_pad}]
     set ty [track_of $net PAIR]
     paint_rect metal2 [expr {$gx-0.11}] [expr {$g0y - $lowest*$pitch}] [expr {$gx+0.11}] $ty
@@ -603,7 +570,9 @@ foreach {side net lowest} {left INP 7 right INN 7} {
     reach $net PAIR $gx
 }
 
-# Dummies: drain, source and gate to the VSS strap on Metal1
+# Dummies: drain, source and gate to a Metal1 strap down to the pair's rail
+set strap_x 0.95
+set strap_top $pair_rail
 foreach dummy {DUMMYB DUMMYT} {
     findlabel $dummy/D
     lassign [box values] dx dy
@@ -612,10 +581,12 @@ foreach dummy {DUMMYB DUMMYT} {
     findlabel $dummy/G
     lassign [box values] gx gy
     foreach y [list $dy $sy] {
-        paint_rect metal1 0.30 [expr {$y-0.1}] [expr {$gx+0.4}] [expr {$y+0.1}]
+        paint_rect metal1 [expr {$strap_x-0.1}] [expr {$y-0.1}] [expr {$gx+0.4}] [expr {$y+0.1}]
+        set strap_top [expr {max($strap_top, $y+0.1)}]
     }
     paint_rect metal1 [expr {$gx-0.08}] [expr {min($dy,$sy)-0.1}] [expr {$gx+0.08}] [expr {max($dy,$sy)+0.1}]
 }
+paint_rect metal1 [expr {$strap_x-0.1}] $pair_rail [expr {$strap_x+0.1}] $strap_top
 
 # Input capacitors, stacked over the input stage
 # The top plates leave through TopMetal1 tabs at the outer ends of the
@@ -639,6 +610,7 @@ dict set plate_span CINN [list $cap_hi [expr {$cap_hi + $plate_h}]]
 set plate_in [expr {$cap_x + 0.8}]
 set island_lo [expr {$cap_lo - 0.52}]
 set island_hi [expr {$cap_hi + $plate_h + 0.52}]
+if {$island_hi + 0.63 > $height - 0.2} { error "the INN island at $island_hi lies above the slice" }
 foreach {net tab_lo tab_hi island_y rx} [list \
         INP $plate_in [expr {$plate_in+1.64}] $island_lo [riser_x INP] \
         INN [expr {$width-$plate_in-1.64}] [expr {$width-$plate_in}] $island_hi [riser_x INN]] {
@@ -655,38 +627,84 @@ foreach {net tab_lo tab_hi island_y rx} [list \
     dict lappend track_y $net [list ISLAND $island_y]
 }
 
-# Bottom plates to VSS: a Metal5 strap down the left edge from a stack
-# on the top rail, so the left riser column stays free below it
-set top_rail [dict get $row_rail TOP]
-set stack_x 1.0
-foreach kind {via1 via2 via3 via4} {
-    via $kind $stack_x $top_rail h h
+# Bottom plates reach out between the top plate's tab and the axis, so
+# that the SE riser below sees VSS and not the INP tab; the INN end gets
+# the same for symmetry
+set tongue [expr {$island_lo - 0.63}]
+paint_rect metal5 2.30 $tongue 3.70 $cap_lo
+set tongue [expr {$island_hi + 0.63}]
+paint_rect metal5 2.30 [expr {$cap_hi + $plate_h}] 3.70 $tongue
+
+# Bottom plates to the VSS riser through a Metal5 tab at each plate's middle
+set vss_x [dict get $supplies VSS]
+foreach name {CINP CINN} {
+    lassign [dict get $plate_span $name] lo hi
+    set middle [expr {($lo + $hi) / 2.0}]
+    paint_rect metal5 0.10 [expr {$middle-0.3}] [expr {$cap_x+0.5}] [expr {$middle+0.3}]
+    via via4 $vss_x $middle v v
+    dict lappend track_y VSS [list PLATE $middle]
 }
-foreach layer {metal2 metal3 metal4} {
-    paint_rect $layer [expr {$stack_x-0.25}] [expr {$top_rail-0.15}] [expr {$stack_x+0.25}] [expr {$top_rail+0.15}]
+
+# Supply risers: stacks up from each rail at its end of the slice
+# The stack's Metal2 and Metal3 pads are narrow, to keep clear of the
+# neighbouring slice's, and run up into the row to meet the minimum area;
+# on the outer rails, which no stub crosses, they run inward instead.
+foreach {row type placements} $rows {
+    set net [expr {$type eq "n" ? "VSS" : "VDD"}]
+    set sx [dict get $supplies $net]
+    set rail_y [dict get $row_rail $row]
+    via via1 $sx $rail_y h v
+    via via2 $sx $rail_y v v
+    via via3 $sx $rail_y v v
+    if {$row in {BOTTOM TOP}} {
+        set inward [expr {$sx < $width/2 ? 0.595 : -0.595}]
+        foreach layer {metal2 metal3} {
+            paint_rect $layer [expr {$sx-0.105*($inward > 0 ? 1 : -1)}] [expr {$rail_y-0.105}] [expr {$sx+$inward}] [expr {$rail_y+0.105}]
+        }
+    } else {
+        foreach layer {metal2 metal3} {
+            paint_rect $layer [expr {$sx-0.105}] [expr {$rail_y-0.15}] [expr {$sx+0.105}] [expr {$rail_y+0.55}]
+        }
+    }
+    dict lappend track_y $net [list RAIL $rail_y]
 }
-paint_rect metal5 0.0 [expr {$top_rail-0.25}] [expr {$stack_x+0.25}] [expr {$top_rail+0.25}]
-paint_rect metal5 0.0 [lindex [dict get $plate_span CINP] 0] 0.5 [expr {$top_rail+0.25}]
+foreach {net sx} $supplies {
+    set ys {}
+    foreach entry [dict get $track_y $net] {
+        lassign $entry r t
+        lappend ys $t
+        if {$r ni {RAIL PLATE ISLAND}} {
+            via via3 $sx $t h v
+            reach $net $r $sx
+        }
+    }
+    set ys [lsort -real $ys]
+    paint_rect metal4 [expr {$sx-0.11}] [lindex $ys 0] [expr {$sx+0.11}] [lindex $ys end]
+}
 
-# Balance runs
-# SEB falls just before the latch fires, so it runs beside OUTN at 1.10
-# and beside OUTP at 4.90 over the same span. The second run goes on
-# below its lowest track to below the OUTP riser.
-set riser_extra [dict create "SEB 4.90" [expr {[track_of OUTP DETECTN] - 1.0}]]
+# RBL enters at the top edge and Q leaves at the bottom one
+set riser_extra [dict create "RBL [riser_x RBL]" $height "Q [riser_x Q]" 0.0]
 
-# SED turns the strong tail on while the latch decides, so it runs beside
-# XP at 0.20 as it does beside XN at 5.80, down to its SEP track.
-dict set riser_extra "SED 0.20" [track_of SED SEP]
+# VSS risers shield RBL and VREF from INP and INN on one side and from
+# TAPB on the other. The outer pair runs down to the INP island as well,
+# since the INP riser there otherwise faces the SE riser across the pair
+# (0.23 fF of SE on INP against 0.04 fF on INN, extracted).
+set shield_lo [expr {$island_lo - 0.3}]
+set shield_hi [expr {max([track_of TAPB PASSP], $island_hi) + 0.3}]
+foreach x {1.15 4.85} { dict set riser_extra "VSS $x" [list $shield_lo $shield_hi] }
+set shield_lo [expr {[track_of SE PASSN] - 0.3}]
+set shield_hi [expr {[track_of TAPB PASSP] + 0.3}]
+foreach x {2.05 3.95} { dict set riser_extra "VSS $x" [list $shield_lo $shield_hi] }
 
-# SE shields both outputs from TAP and TAPB over their whole span
-set shield [list [expr {[track_of DP DETECTN] + 0.5}] [track_of XP LATCHN]]
-dict set riser_extra "SE 2.00" $shield
-dict set riser_extra "SE 4.00" $shield
+# INP and INN risers each run the whole height of the capacitor stack,
+# although each island sits at one end, so that both see the same wires
+dict set riser_extra "INP [riser_x INP]" $island_hi
+dict set riser_extra "INN [riser_x INN]" $island_lo
 
 # Risers
 set row_names {}
 foreach {row type placements} $rows { lappend row_names $row }
-set riser_spans {}
+set riser_spans [list [list VSS $vss_x 0 $height] [list VDD [dict get $supplies VDD] 0 $height]]
 foreach riser $risers {
     lassign $riser net rx from to
     set ys {}
@@ -717,25 +735,21 @@ foreach riser $risers {
     }
 }
 
-# OUTP takes a mirror image of the OUTN track above row TAPBN, where only
-# OUTN has a gate, so that both see the same neighbours there
-lassign [dict get $track_ends "OUTN TAPBN"] lo hi
-dict set track_ends "OUTP TAPBN" [list [expr {$width - $hi}] [expr {$width - $lo}]]
-
-# XDET crosses the OUTN riser above row SEP, so its track above row
-# TAPBN runs on across the OUTP riser by as much
-set hi [lindex [dict get $track_ends "XDET SEP"] 1]
-reach XDET TAPBN [expr {[riser_x OUTP] + $hi - [riser_x OUTN]}]
-
-# Tracks
+# Tracks; lines and supply shields run across the whole width
 set drawn {}
 dict for {key ends} $track_ends {
     lassign $key net row
     lassign $ends lo hi
-    if {$hi - $lo < 0.4} {
+    if {$net in {VDD VSS} || ([dict exists $lines $net] && [dict get $lines $net] eq $row)} {
+        set lo 0.15
+        set hi [expr {$width - 0.15}]
+    } elseif {$hi - $lo < 0.4} {
         set middle [expr {($lo + $hi) / 2.0}]
         set lo [expr {$middle - 0.2}]
         set hi [expr {$middle + 0.2}]
+    }
+    if {$lo < 0.30 || $hi > $width - 0.30} {
+        if {$lo != 0.15 || $hi != $width - 0.15} { error "the $net track above row $row ends too near an edge" }
     }
     set ty [track_of $net $row]
     foreach other [dict_or_empty $drawn "$row $ty"] {
@@ -747,18 +761,20 @@ dict for {key ends} $track_ends {
     dict lappend drawn "$row $ty" [list $net $lo $hi]
     paint_rect metal3 [expr {$lo-0.15}] [expr {$ty-0.11}] [expr {$hi+0.15}] [expr {$ty+0.11}]
 }
+dict for {net row} $lines {
+    if {![dict exists $track_ends "$net $row"]} { error "line $net has no track above row $row" }
+}
 
 puts "drew [dict size $drawn] track segments and [llength $riser_spans] risers"
 
-# Port labels
-label_at VSS metal1 0.15 [expr {$height/2}]
-label_at VDD metal1 [expr {$width-0.15}] [expr {$height/2}]
-foreach span $riser_spans {
-    lassign $span net rx lo hi
-    if {$net in $ports} {
-        label_at $net metal4 $rx [expr {($lo+$hi)/2}]
-    }
+# Port labels, clear of vias and tap contacts
+dict for {net row} $lines {
+    label_at $net metal3 0.5 [track_of $net $row]
 }
+label_at VSS metal1 0.5 [dict get $row_rail BOTTOM]
+label_at VDD metal1 0.5 [dict get $row_rail QP]
+label_at RBL metal4 [riser_x RBL] [expr {$height - 0.2}]
+label_at Q metal4 [riser_x Q] 0.2
 
 # Write out
 select top cell

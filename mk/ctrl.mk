@@ -16,18 +16,16 @@ $(CTRL_BUILD)/ishmarg_ctrl.v: rtl/ishmarg_ctrl.sv synth/ishmarg_ctrl.ys $(CTRL_S
 	sed 's|\$$PDK_ROOT|$(PDK_ROOT)|g' synth/ishmarg_ctrl.ys > $(CTRL_BUILD)/ishmarg_ctrl.ys
 	yosys -q -l $(CTRL_BUILD)/yosys.log -s $(CTRL_BUILD)/ishmarg_ctrl.ys
 
-# Write the synthesised logic as the benches' subcircuit
-# The routed netlist misses setup at the slow corner on the read flag's
-# flip-flop (the port buffers add about 0.25 ns), and with it no read senses
-# at ss_cold, so the benches keep the synthesised netlist until that path is
-# mended.
+# Write the synthesised logic as a subcircuit
+# The Icarus benches check this netlist; the transistor benches simulate the
+# routed one below.
 $(CTRL_BUILD)/ishmarg_ctrl.spice: $(CTRL_BUILD)/ishmarg_ctrl.v synth/write_spice.py $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
 	python3 synth/write_spice.py $< $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--models $(CTRL_STDCELL)/verilog/sg13g2_stdcell.v
 
-# Write the routed logic by the same generator
-# The clock tree's dummy loads leave buffer outputs open, and the kit's
-# Verilog models tell which pins those are.
+# Write the routed logic for the transistor benches
+# The same generator writes it. The clock tree's dummy loads leave buffer
+# outputs open, and the kit's Verilog models tell which pins those are.
 $(CTRL_BUILD)/ishmarg_ctrl_routed.spice: $(CTRL_ROUTED) synth/write_spice.py $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
 	python3 synth/write_spice.py $< $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--models $(CTRL_STDCELL)/verilog/sg13g2_stdcell.v

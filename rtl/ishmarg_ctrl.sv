@@ -11,7 +11,6 @@ module ishmarg_ctrl (
     output logic        WLE_RD,
     output logic        WLE_WR,
     output logic        PRE_N,
-    output logic        CLKS,
     output logic        RDF,
     output logic [15:0] WD
 );
@@ -75,23 +74,30 @@ module ishmarg_ctrl (
 
     assign precharge_off = CLK & enable;
 
-    // Drive the slices' precharge
-    // PRE_N carries about 160 fF (16 slices and the wire). Left to synthesis it
-    // got an and3_1, and at ss_cold the slices' precharge stayed on 1.1 ns
-    // after the word line rose, which cost a fifth of the read swing.
+    // Stop precharge through the sense timer
+    // The buffer is kept because precharge must stop before the word line
+    // rises: left to synthesis, PRE_N came from an and3_1, and at ss_cold the
+    // precharge stayed on 1.1 ns after the word line, which cost a fifth of
+    // the read swing. PRE_N now reaches only the timer, which drives PREG.
     (* keep, dont_touch = "true" *)
     sg13g2_buf_4 precharge_buffer (
         .A (precharge_off),
         .X (PRE_N)
     );
 
-    // Retime the read flag
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            RDF <= 1'b0;
-        else
-            RDF <= read_access;
-    end
+    // Hold the read flag through the low phase
+    // A latch open while CLK is high, not a rising-edge flip-flop: the routed
+    // clock tree closes the request latches about 0.5 ns after the edge, and a
+    // flip-flop on that edge missed setup at the slow corner. RDF is used only
+    // from the falling edge on, so it may settle during the high phase. The
+    // kit's latch is instantiated, because synthesis folds the clear of an
+    // inferred latch into its enable.
+    sg13g2_dlhrq_1 read_flag_latch (
+        .D       (read_access),
+        .GATE    (CLK),
+        .RESET_B (RST_N),
+        .Q       (RDF)
+    );
 
     // Load write data in write cycles only
     // The flip-flops take D from its latch, not from the pin, because the
@@ -109,15 +115,5 @@ module ishmarg_ctrl (
         else
             WD <= data;
     end
-
-    // Drive the sense slices
-    // The buffer is instantiated and kept so that clock tree synthesis
-    // leaves the slices' clock branch alone. Its size is set by the access
-    // time at ss_cold: CLKS carries about 150 fF (16 slices and the wire).
-    (* keep, dont_touch = "true" *)
-    sg13g2_buf_8 sense_clock_buffer (
-        .A (CLK),
-        .X (CLKS)
-    );
 
 endmodule

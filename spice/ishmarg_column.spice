@@ -2,7 +2,7 @@
 .subckt ishmarg_column
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WD PRE_N CLKS RDF Q VDD VSS
++ WD PRE_N CLK RDF Q VDD VSS
 
 * data column, row 0 next to the control
 xc0 WWL0 RWL0 WBL WBLB RBL VDD VSS ishmarg_bitcell
@@ -22,7 +22,7 @@ xc13 WWL13 RWL13 WBL WBLB RBL VDD VSS ishmarg_bitcell
 xc14 WWL14 RWL14 WBL WBLB RBL VDD VSS ishmarg_bitcell
 xc15 WWL15 RWL15 WBL WBLB RBL VDD VSS ishmarg_bitcell
 xwd WD WBL WBLB VDD VSS ishmarg_wdrv
-xsa RBL VREF PRE_N CLKS RDF Q VDD VSS ishmarg_sa_slice
+xsa RBL VREF TAP TAPB SE PREG DONE Q VDD VSS ishmarg_sa_slice
 xref RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VREF VDD VSS ishmarg_refcol
 
 * bitline wire and RBL to WBL coupling
@@ -31,22 +31,25 @@ cwbl WBL VSS 8.32f
 cwblb WBLB VSS 8.32f
 ccpl RBL WBL 4.16f
 
-* the other 15 slices on VREF, their RBLs idle at VDD
-xsa1 RBLX VREF PRE_N CLKS RDF QX1 VDD VSS ishmarg_sa_slice
-xsa2 RBLX VREF PRE_N CLKS RDF QX2 VDD VSS ishmarg_sa_slice
-xsa3 RBLX VREF PRE_N CLKS RDF QX3 VDD VSS ishmarg_sa_slice
-xsa4 RBLX VREF PRE_N CLKS RDF QX4 VDD VSS ishmarg_sa_slice
-xsa5 RBLX VREF PRE_N CLKS RDF QX5 VDD VSS ishmarg_sa_slice
-xsa6 RBLX VREF PRE_N CLKS RDF QX6 VDD VSS ishmarg_sa_slice
-xsa7 RBLX VREF PRE_N CLKS RDF QX7 VDD VSS ishmarg_sa_slice
-xsa8 RBLX VREF PRE_N CLKS RDF QX8 VDD VSS ishmarg_sa_slice
-xsa9 RBLX VREF PRE_N CLKS RDF QX9 VDD VSS ishmarg_sa_slice
-xsa10 RBLX VREF PRE_N CLKS RDF QX10 VDD VSS ishmarg_sa_slice
-xsa11 RBLX VREF PRE_N CLKS RDF QX11 VDD VSS ishmarg_sa_slice
-xsa12 RBLX VREF PRE_N CLKS RDF QX12 VDD VSS ishmarg_sa_slice
-xsa13 RBLX VREF PRE_N CLKS RDF QX13 VDD VSS ishmarg_sa_slice
-xsa14 RBLX VREF PRE_N CLKS RDF QX14 VDD VSS ishmarg_sa_slice
-xsa15 RBLX VREF PRE_N CLKS RDF QX15 VDD VSS ishmarg_sa_slice
+* sense timer
+xtimer CLK RDF PRE_N DONE TAP TAPB SE PREG VDD VSS ishmarg_sense_timer
+
+* the other 15 slices on VREF and the timer's lines, their RBLs idle at VDD
+xsa1 RBLX VREF TAP TAPB SE PREG DONE QX1 VDD VSS ishmarg_sa_slice
+xsa2 RBLX VREF TAP TAPB SE PREG DONE QX2 VDD VSS ishmarg_sa_slice
+xsa3 RBLX VREF TAP TAPB SE PREG DONE QX3 VDD VSS ishmarg_sa_slice
+xsa4 RBLX VREF TAP TAPB SE PREG DONE QX4 VDD VSS ishmarg_sa_slice
+xsa5 RBLX VREF TAP TAPB SE PREG DONE QX5 VDD VSS ishmarg_sa_slice
+xsa6 RBLX VREF TAP TAPB SE PREG DONE QX6 VDD VSS ishmarg_sa_slice
+xsa7 RBLX VREF TAP TAPB SE PREG DONE QX7 VDD VSS ishmarg_sa_slice
+xsa8 RBLX VREF TAP TAPB SE PREG DONE QX8 VDD VSS ishmarg_sa_slice
+xsa9 RBLX VREF TAP TAPB SE PREG DONE QX9 VDD VSS ishmarg_sa_slice
+xsa10 RBLX VREF TAP TAPB SE PREG DONE QX10 VDD VSS ishmarg_sa_slice
+xsa11 RBLX VREF TAP TAPB SE PREG DONE QX11 VDD VSS ishmarg_sa_slice
+xsa12 RBLX VREF TAP TAPB SE PREG DONE QX12 VDD VSS ishmarg_sa_slice
+xsa13 RBLX VREF TAP TAPB SE PREG DONE QX13 VDD VSS ishmarg_sa_slice
+xsa14 RBLX VREF TAP TAPB SE PREG DONE QX14 VDD VSS ishmarg_sa_slice
+xsa15 RBLX VREF TAP TAPB SE PREG DONE QX15 VDD VSS ishmarg_sa_slice
 crblx RBLX VSS 187f
 cqx1 QX1 VSS 20f
 cqx2 QX2 VSS 20f
@@ -98,9 +101,9 @@ cwwl14 WWL14 VSS 39f
 crwl15 RWL15 VSS 44f
 cwwl15 WWL15 VSS 39f
 
-* slice control and VREF wire across 16 columns
+* PRE_N and RDF from the control to the sense timer
+* The timer's lines, DONE and VREF cross the slices, whose extracted layout carries
+* their wire across the 16 columns.
 cPRE_N PRE_N VSS 19.2f
-cCLKS CLKS VSS 19.2f
 cRDF RDF VSS 19.2f
-cVREF VREF VSS 19.2f
 .ends ishmarg_column

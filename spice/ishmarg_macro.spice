@@ -7,7 +7,7 @@
 
 * control
 xctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N
-+ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N CLKS RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD VSS ishmarg_ctrl
++ RA0 RA1 RA2 RA3 WLE_RD WLE_WR PRE_N RDF WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 VDD VSS ishmarg_ctrl
 
 * decoder, array and replica column
 xdec RA0 RA1 RA2 RA3 WLE_RD WLE_WR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -37,27 +37,28 @@ xwd13 WD13 WBL13 WBLB13 VDD VSS ishmarg_wdrv
 xwd14 WD14 WBL14 WBLB14 VDD VSS ishmarg_wdrv
 xwd15 WD15 WBL15 WBLB15 VDD VSS ishmarg_wdrv
 
-* sense slices
-xsa0 RBL0 VREF PRE_N CLKS RDF Q0 VDD VSS ishmarg_sa_slice
-xsa1 RBL1 VREF PRE_N CLKS RDF Q1 VDD VSS ishmarg_sa_slice
-xsa2 RBL2 VREF PRE_N CLKS RDF Q2 VDD VSS ishmarg_sa_slice
-xsa3 RBL3 VREF PRE_N CLKS RDF Q3 VDD VSS ishmarg_sa_slice
-xsa4 RBL4 VREF PRE_N CLKS RDF Q4 VDD VSS ishmarg_sa_slice
-xsa5 RBL5 VREF PRE_N CLKS RDF Q5 VDD VSS ishmarg_sa_slice
-xsa6 RBL6 VREF PRE_N CLKS RDF Q6 VDD VSS ishmarg_sa_slice
-xsa7 RBL7 VREF PRE_N CLKS RDF Q7 VDD VSS ishmarg_sa_slice
-xsa8 RBL8 VREF PRE_N CLKS RDF Q8 VDD VSS ishmarg_sa_slice
-xsa9 RBL9 VREF PRE_N CLKS RDF Q9 VDD VSS ishmarg_sa_slice
-xsa10 RBL10 VREF PRE_N CLKS RDF Q10 VDD VSS ishmarg_sa_slice
-xsa11 RBL11 VREF PRE_N CLKS RDF Q11 VDD VSS ishmarg_sa_slice
-xsa12 RBL12 VREF PRE_N CLKS RDF Q12 VDD VSS ishmarg_sa_slice
-xsa13 RBL13 VREF PRE_N CLKS RDF Q13 VDD VSS ishmarg_sa_slice
-xsa14 RBL14 VREF PRE_N CLKS RDF Q14 VDD VSS ishmarg_sa_slice
-xsa15 RBL15 VREF PRE_N CLKS RDF Q15 VDD VSS ishmarg_sa_slice
+* sense timer and slices
+xtimer CLK RDF PRE_N DONE TAP TAPB SE PREG VDD VSS ishmarg_sense_timer
+xsa0 RBL0 VREF TAP TAPB SE PREG DONE Q0 VDD VSS ishmarg_sa_slice
+xsa1 RBL1 VREF TAP TAPB SE PREG DONE Q1 VDD VSS ishmarg_sa_slice
+xsa2 RBL2 VREF TAP TAPB SE PREG DONE Q2 VDD VSS ishmarg_sa_slice
+xsa3 RBL3 VREF TAP TAPB SE PREG DONE Q3 VDD VSS ishmarg_sa_slice
+xsa4 RBL4 VREF TAP TAPB SE PREG DONE Q4 VDD VSS ishmarg_sa_slice
+xsa5 RBL5 VREF TAP TAPB SE PREG DONE Q5 VDD VSS ishmarg_sa_slice
+xsa6 RBL6 VREF TAP TAPB SE PREG DONE Q6 VDD VSS ishmarg_sa_slice
+xsa7 RBL7 VREF TAP TAPB SE PREG DONE Q7 VDD VSS ishmarg_sa_slice
+xsa8 RBL8 VREF TAP TAPB SE PREG DONE Q8 VDD VSS ishmarg_sa_slice
+xsa9 RBL9 VREF TAP TAPB SE PREG DONE Q9 VDD VSS ishmarg_sa_slice
+xsa10 RBL10 VREF TAP TAPB SE PREG DONE Q10 VDD VSS ishmarg_sa_slice
+xsa11 RBL11 VREF TAP TAPB SE PREG DONE Q11 VDD VSS ishmarg_sa_slice
+xsa12 RBL12 VREF TAP TAPB SE PREG DONE Q12 VDD VSS ishmarg_sa_slice
+xsa13 RBL13 VREF TAP TAPB SE PREG DONE Q13 VDD VSS ishmarg_sa_slice
+xsa14 RBL14 VREF TAP TAPB SE PREG DONE Q14 VDD VSS ishmarg_sa_slice
+xsa15 RBL15 VREF TAP TAPB SE PREG DONE Q15 VDD VSS ishmarg_sa_slice
 
-* slice control and VREF wire across 16 columns, RA and write data to the edge
+* PRE_N and RDF from the control to the sense timer, RA and write data to the edge
+* The timer's lines, DONE and VREF cross the slices, whose extracted layout carries
+* their wire across the 16 columns.
 cPRE_N PRE_N VSS 19.2f
-cCLKS CLKS VSS 19.2f
 cRDF RDF VSS 19.2f
-cVREF VREF VSS 19.2f
 .ends ishmarg_macro

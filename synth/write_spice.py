@@ -15,7 +15,7 @@ def bus(name, width):
 
 PORTS = (["CLK", "CE", "WE"] + bus("A", 4) + bus("D", 16)
          + ["RST_N"] + bus("RA", 4)
-         + ["WLE_RD", "WLE_WR", "PRE_N", "CLKS", "RDF"] + bus("WD", 16))
+         + ["WLE_RD", "WLE_WR", "PRE_N", "RDF"] + bus("WD", 16))
 
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[sS]?[bodhBODH][0-9a-fA-FxzXZ_?]+|\d+|\S")
 PLAIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")

@@ -306,3 +306,18 @@ def test_run_texts_must_match_the_folders(tmp_path, capsys):
     line = arguments(output, runs=[CASES / "run", CASES / "rerun"], texts=["one", "two", "three"])
     assert datasheet.main(line) == 1
     assert "one --run text" in capsys.readouterr().err
+
+
+def test_write_energy_of_a_command_bench(tmp_path, capsys):
+    folder = run_with(tmp_path, "spec/energy/tt/run.log", "read_pj = 17.9777\n")
+    (folder / "spec/energy/tt/command.log").write_text("read_pj = 5.8025\nwrite_pj = 3.5753\n")
+    status, page, error = generate(tmp_path, capsys, runs=[folder])
+    assert status == 0, error
+    assert "3.575" in page or "3.58" in page
+
+
+def test_command_bench_without_write_energy_fails(tmp_path, capsys):
+    folder = run_with(tmp_path, "spec/energy/tt/command.log", "read_pj = 5.8025\n")
+    status, page, error = generate(tmp_path, capsys, runs=[folder])
+    assert status == 1 and not page
+    assert "write_pj" in error

@@ -160,7 +160,7 @@ def two_reads(tmp_path, se_edges, rbl_bump=0.0):
     se = square(time, se_edges)
     supply = np.full_like(time, 1.2)
     rbl = supply - 0.1 + rbl_bump * ((time > 11e-9) & (time < 12e-9))
-    columns = {"v(vdd)": supply, "v(clk)": clk, "v(xcol.xsa.se)": se, "v(xcol.rbl)": rbl,
+    columns = {"v(vdd)": supply, "v(clk)": clk, "v(xcol.se)": se, "v(xcol.rbl)": rbl,
                "v(xcol.vref)": supply - 0.05, "v(xcol.xsa.inp)": supply - 0.1, "v(xcol.xsa.inn)": supply - 0.05}
     path = tmp_path / "window.txt"
     write_waves(path, time, columns)
@@ -217,8 +217,8 @@ def test_window_without_pulse_fails(tmp_path):
 @pytest.mark.parametrize("text", [
     "",
     "time v(vdd)\n0 1.2\n1e-9 1.2\n",
-    "time v(vdd) v(clk) v(xcol.xsa.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)\n0 1.2 x 0 1 1 1 1\n",
-    "time v(vdd) v(clk) v(xcol.xsa.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)\n0 1.2 0 0 1 1 1\n",
+    "time v(vdd) v(clk) v(xcol.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)\n0 1.2 x 0 1 1 1 1\n",
+    "time v(vdd) v(clk) v(xcol.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)\n0 1.2 0 0 1 1 1\n",
 ])
 def test_window_garbled_input_fails(tmp_path, text):
     path = tmp_path / "window.txt"
@@ -230,3 +230,22 @@ def test_window_garbled_input_fails(tmp_path, text):
 def test_window_missing_file_fails(tmp_path):
     with pytest.raises(margin.MarginError):
         margin.window_figures(tmp_path / "none.txt", [5.3e-9])
+
+
+@pytest.mark.parametrize("after0, after1, expected", [((1.00, 0.90), (1.00, 0.90), 0.0),
+                                                      ((0.98, 0.90), (1.00, 0.90), 0.02),
+                                                      ((1.00, 0.90), (0.98, 0.90), 0.02),
+                                                      ((1.00, 0.91), (1.00, 0.90), 0.01)])
+def test_history_of_the_previous_read(after0, after1, expected):
+    assert margin.history(*after0, *after1) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("errors, margin_mv", [(0, 40.0), (0, -5.0), (1, -36.0), (3, -0.01)])
+def test_reads_agree_with_the_margin(errors, margin_mv):
+    margin.check_reads(errors, margin_mv)
+
+
+@pytest.mark.parametrize("errors, margin_mv", [(1, 0.0), (2, 35.0)])
+def test_wrong_read_with_a_positive_margin_fails(errors, margin_mv):
+    with pytest.raises(margin.MarginError, match="came out wrong"):
+        margin.check_reads(errors, margin_mv)

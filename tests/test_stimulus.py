@@ -28,11 +28,11 @@ PARAMETERS = {
     "access": (90_000, 8),
     "energy": (130_000, 12),
     "standby": (1_260_000, 7),
-    "read_margin": (70_000, 6),
+    "read_margin": (80_000, 7),
     "reset_write": (180_000, 17),
     "timing": (80_000, 7),
 }
-READ_COUNTS = {"patterns": 32, "march": 48, "access": 3, "energy": 8, "standby": 1, "reset_write": 15}
+READ_COUNTS = {"patterns": 32, "march": 48, "access": 3, "energy": 8, "standby": 1, "reset_write": 15, "read_margin": 5}
 
 # Preset of reset_write worked out by hand: word r is r times 1111h, xor C3A5h
 PRESET = {0: 0xC3A5, 1: 0xD2B4, 5: 0x96F0, 10: 0x690F, 15: 0x3C5A}

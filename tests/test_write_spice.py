@@ -19,7 +19,7 @@ specification.loader.exec_module(write_spice)
 def netlist(instances, wires=()):
     """Return a netlist with every port of the interface, as OpenROAD writes it."""
     names = write_spice.PORTS
-    outputs = set(["WLE_RD", "WLE_WR", "PRE_N", "CLKS", "RDF"] + write_spice.bus("RA", 4)
+    outputs = set(["WLE_RD", "WLE_WR", "PRE_N", "RDF"] + write_spice.bus("RA", 4)
                   + write_spice.bus("WD", 16))
     lines = [f"module ishmarg_ctrl ({', '.join(names)});"]
     for name in names:

@@ -41,13 +41,13 @@ C {lab_pin.sym} 320 190 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 220 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 250 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 220 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MRA l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MRA l=2.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 190 0 1 {name=l25 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 580 220 0 0 {name=l26 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 620 250 0 1 {name=l27 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {read access: 1 um keeps VREF above 0.5 VDD at ff, 1.32 V, -40 C} 540 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MRS l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {read access: 2.2 um holds VREF above 0.6 V after 12 ns high at ff, 1.32 V, -40 C} 540 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MRS l=2.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=l29 sig_type=std_logic lab=X}
 C {lab_pin.sym} 880 220 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 250 0 1 {name=l31 sig_type=std_logic lab=VSS}

@@ -17,7 +17,6 @@ wire [3:0]  ra;
 wire        wle_rd;
 wire        wle_wr;
 wire        pre_n;
-wire        clks;
 wire        rdf;
 wire [15:0] wd;
 
@@ -32,7 +31,7 @@ ishmarg_ctrl dut (
     .\D[8] (d[8]), .\D[9] (d[9]), .\D[10] (d[10]), .\D[11] (d[11]),
     .\D[12] (d[12]), .\D[13] (d[13]), .\D[14] (d[14]), .\D[15] (d[15]),
     .\RA[0] (ra[0]), .\RA[1] (ra[1]), .\RA[2] (ra[2]), .\RA[3] (ra[3]),
-    .WLE_RD (wle_rd), .WLE_WR (wle_wr), .PRE_N (pre_n), .CLKS (clks), .RDF (rdf),
+    .WLE_RD (wle_rd), .WLE_WR (wle_wr), .PRE_N (pre_n), .RDF (rdf),
     .\WD[0] (wd[0]), .\WD[1] (wd[1]), .\WD[2] (wd[2]), .\WD[3] (wd[3]),
     .\WD[4] (wd[4]), .\WD[5] (wd[5]), .\WD[6] (wd[6]), .\WD[7] (wd[7]),
     .\WD[8] (wd[8]), .\WD[9] (wd[9]), .\WD[10] (wd[10]), .\WD[11] (wd[11]),
@@ -42,7 +41,7 @@ localparam string DESIGN = "netlist";
 `else
 ishmarg_ctrl dut (
     .CLK (clk), .CE (ce), .WE (we), .A (a), .D (d), .RST_N (rst_n),
-    .RA (ra), .WLE_RD (wle_rd), .WLE_WR (wle_wr), .PRE_N (pre_n), .CLKS (clks), .RDF (rdf),
+    .RA (ra), .WLE_RD (wle_rd), .WLE_WR (wle_wr), .PRE_N (pre_n), .RDF (rdf),
     .WD (wd)
 );
 localparam string DESIGN = "rtl";
@@ -53,7 +52,6 @@ logic [3:0]  expect_ra;
 logic        expect_wle_rd;
 logic        expect_wle_wr;
 logic        expect_pre_n;
-logic        expect_clks;
 logic        expect_rdf;
 logic [15:0] expect_wd;
 
@@ -82,7 +80,6 @@ task automatic check_outputs(input string where);
     compare(where, "WLE_RD", 16'(wle_rd), 16'(expect_wle_rd), 1);
     compare(where, "WLE_WR", 16'(wle_wr), 16'(expect_wle_wr), 1);
     compare(where, "PRE_N", 16'(pre_n), 16'(expect_pre_n), 1);
-    compare(where, "CLKS", 16'(clks), 16'(expect_clks), 1);
     compare(where, "RDF", 16'(rdf), 16'(expect_rdf), 1);
     compare(where, "WD", wd, expect_wd, 16);
 endtask
@@ -166,7 +163,6 @@ endtask
 // RA has no reset: it follows A while CLK is low and holds the address
 // latched at the edge while CLK is high, in reset or not.
 task automatic set_expected();
-    expect_clks = clk;
     expect_rdf = reference_rdf;
     expect_wd = reference_wd;
     if (clk) begin
