@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and again once the first
 blocks had landed. Each finding below has its failing case, severity, fix,
 and the test or run that covers it. A run named here is a ``signoff sim`` or
-``signoff run`` of the bench given, on the schematic.
+``signoff run`` of the bench given; from the review of the drawn slice on, the
+slice in it is the extracted layout.
 
 Plan review
 -----------
@@ -215,3 +216,82 @@ Review of the revised plan
      - medium
      - D is latched on the same gate as A, CE and WE
      - timing at every corner (as R6)
+
+Review of the drawn slice
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The routed control logic never raised the read flag at ss_cold, so no read sensed, while every macro bench simulated the synthesised netlist
+     - high
+     - RDF comes from the kit's latch with clear, open while CLK is high; every transistor bench simulates the routed netlist
+     - flow bench (setup 0.056 ns, hold 0.043 ns, 0 violations); timing on the routed netlist, 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot
+   * - R9
+     - The model's supply sweep reported a healthy margin at 0.9 V, where the column barely reads, because the window and C(V) fitted at the corner's own supply were reused at every supply
+     - high
+     - Not yet carried: the window and the node capacitances are still fitted at the corner's own supply, and signoff/pending lists the supply fit and the agreement rows at the two crossings
+     - model at the five corners (agreement 7.65 to 12.42% on the lean slice, make model); the margin command at 0.9 V is not yet held to the column
+   * - R10
+     - No sizing or floorplan of a slice that makes its own timing reaches the read energy row (18.02 pJ, 9.91 pJ of it in the slices' own timing gates and wiring)
+     - high
+     - One sense timer for the 16 slices, and a lean slice of precharge, pass gates, StrongARM, output latch and completion devices, drawn 49.23 um tall; the read stack of all three cells is scaled to the smaller input nodes
+     - energy at tt printing each part's share (the third recorded attempt, in Design failures)
+   * - R11
+     - Access stayed over 6 ns whatever was done to the drawn slice's wiring (6.52 ns, 0.73 ns of it from CLK to SE)
+     - high
+     - The timer takes CLK from the pin and drives TAP, TAPB and SE in parallel; each slice's tail is gated by its own TAPB
+     - access at ss_cold printing its three parts for a 1 and a 0
+   * - R12
+     - Long parallel control wires coupled into the deciding nodes, and VREF's bump at isolation was read as its swing
+     - medium
+     - The lines cross the slice's width on Metal3, supply tracks and VSS risers shield VREF from TAP and TAPB and the input nodes from RBL and VREF; swings are taken on the sampled input nodes
+     - extraction of the slice (SE to OUTP 0.056 fF, to INP 0.074 fF, VREF to INN 0.86 fF); energy at tt printing the swings on the input nodes
+   * - R13
+     - The record of the energy miss named the wrong share
+     - medium
+     - signoff/pending and Design failures quote the shares that the energy bench prints
+     - energy at tt printing each part's share
+
+Review of the revised plan: one sense timer
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Input nodes reconnected at the next rising edge were not restored before precharge turned off, so a read of 1 after a 0 lost up to 140 mV against one after a 1
+     - high
+     - The timer ends the window on the completion line once for the macro and closes TAP once SE is low, with precharge on, in the low phase
+     - read_margin prints history_mv (rows read_history, read_history_ss_hot, read_history_ff_cold, at most 2 mV) and the window's end: history 0.02 to 0.71 mV at the five corners, 1.46 mV at ss, 1.08 V, 105 C, 0.81 mV at ff, 1.32 V, -40 C; window end 3.34 to 4.17 ns, 2.06 ns at ss, 0.9 V, 27 C
+   * - Q2
+     - CLK to SE of 0.35 ns could not be reached with a round trip to the far end of the lines
+     - high
+     - Each slice's tail is gated by its own TAPB, so SE is driven in parallel with TAP and TAPB
+     - access at ss_cold printing its three parts, on the schematic and on the extracted slice
+   * - Q3
+     - The energy split did not hold at the slices' gate loads
+     - high
+     - The split rebuilt from sized parts; one column with the timer and 15 slice loads run at tt on separate supplies before the layout
+     - the one-column run before the layout (Design failures); energy at tt printing each part's share
+   * - Q4
+     - An 80 fJ StrongARM, 5 mV of offset and 0.30 ns of regeneration cannot all hold
+     - high
+     - The StrongARM is sized by the offset row first (pair 20/0.3 um, latch NMOS 4/0.3 um, 4.5 by 3 um input capacitors)
+     - sa_offset at tt, 40 samples: 3.92 mV on the schematic, 4.05 mV on the extracted slice
+   * - Q5
+     - The CPU budget was not met and the change named no cut
+     - medium
+     - Each solver setting measured against the gear reference on the access bench; trapezoidal integration with trtol 3 kept
+     - the solver table in the README; the CPU time of each bench and of the whole CI in the README

@@ -62,7 +62,7 @@ At ss_cold the write-data flip-flops, clocked through the clock gate (sg13g2_lgc
 
 ## Trapezoidal integration stopped the macro runs
 
-To cut CI time, the access bench at tt was run with trapezoidal integration and a 1 ns largest step: 150 s of CPU against 203 s with gear, and the same access time within 0.5 ps. The patterns bench with the same options then stopped at tt, ss_cold and ff_hot with "Timestep too small" at node CLK, and read back with 0 errors at sf_cold and fs_hot (patterns at each corner, one run each, on the slice of that hour). The macro benches keep gear.
+To cut CI time, the access bench at tt was run with trapezoidal integration and a 1 ns largest step: 150 s of CPU against 203 s with gear, and the same access time within 0.5 ps. The patterns bench with the same options then stopped at tt, ss_cold and ff_hot with "Timestep too small" at node CLK, and read back with 0 errors at sf_cold and fs_hot (patterns at each corner, one run each, on the slice of that hour). The macro benches kept gear then. With trtol 3 and the 1 Tohm shunts added since, and the default largest step, trapezoidal integration read back with 0 errors at tt, ss_cold, ff_hot and sf_cold (patterns at each corner, one run each, drawn slice and routed control, about 24 CPU-minutes a corner), and the patterns, march and access benches now use it. The standby bench keeps gear, because its two current windows, which must agree within 1%, drifted by 2.6% and 13% under the trapezoidal rule (standby at tt on the lean slice, one run), and the energy and reset benches keep it too, since they were not compared.
 
 ## Offset from the halved latch NMOS
 
@@ -116,8 +116,55 @@ At ss_cold the slices' precharge PMOS stayed on until 1.6 ns after the rising ed
 
 ## Read flag setup after place and route
 
-The stock flow's port buffers and a placement buffer add about 0.25 ns to the path from CE through the request latch to the read flag's flip-flop, which is clocked by the edge that closes that latch. At the slow corner with the 5% derate setup misses by 0.141 ns (flow bench), and with the routed netlist in the timing bench no read senses at ss_cold, because RDF never rises. Without port buffers setup was met (0.058 ns) and hold missed (-0.059 ns). The macro benches keep the synthesised netlist until the read flag samples a signal that settles before the latch closes.
+The stock flow's port buffers and a placement buffer add about 0.25 ns to the path from CE through the request latch to the read flag's flip-flop, which is clocked by the edge that closes that latch. At the slow corner with the 5% derate setup misses by 0.141 ns (flow bench), and with the routed netlist in the timing bench no read senses at ss_cold, because RDF never rises. Without port buffers setup was met (0.058 ns) and hold missed (-0.059 ns). RDF now comes from the kit's latch with clear (sg13g2_dlhrq_1), open while CLK is high, since it is used only from the falling edge on. The flow then gives a worst setup slack of 0.056 ns (the write clock gate's path), a hold slack of 0.043 ns and no violation (flow bench), and every transistor bench simulates the routed netlist. The timing bench on it reads back with 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` of the timing bench at each corner).
 
 ## Model against the column at ss, 1.08 V, 105 C
 
 At that crossing the model's margin is 41.71 mV against 34.93 mV on the extracted column, 19.4% apart, outside the 15% that the agreement row holds at the five corners (make model). The model reads high at every point, by 4 to 10 mV of difference, because it does not carry the word line's coupling into RBL at the start of a read, the lag of the input nodes behind a falling VREF through the pass gates, or the kick that isolation gives each input node. Those terms weigh most where the margin is smallest.
+
+On the lean slice with the sense timer the model gives 40.68 mV against 35.14 mV on the column there, 15.77% apart (make model), still outside 15%. No row holds the model at that crossing yet, and signoff/pending lists it with the supply fit.
+
+## Read stack too strong for the lean slice
+
+The lean slice puts about 35 fF on each input node where the first slice had about 100 fF, so with the landed read stack (0.15/1.0 um) RBL and VREF fell about a third faster. With CLK held high 12 ns at ff, 1.32 V, -40 C, VREF reached 0.12 V and RBL 0.004 V, and a 0 read as 1 (long_high on the schematic). The lean StrongARM does not resolve a read of 0 once VREF is below about 0.6 V with RBL near 0.15 V, because the small input capacitors follow the tail down and leave neither input device on. The read stack of all three cells was lengthened to trade that case against the read margin at ss, 1.08 V, 105 C, the lowest of the range (read_margin and long_high on the extracted slice, one run each):
+
+| Read stack length (um) | Margin at ss, 1.08 V, 105 C (mV) | VREF after 12 ns high at ff, 1.32 V, -40 C (V) | Reads with CLK high 12 ns |
+|---|---|---|---|
+| 2.0 | 42.21 | 0.597 | a 0 read as 1 |
+| 2.2 | 35.14 | 0.646 | 0 errors |
+| 2.3 | 31.99 | 0.677 | 0 errors |
+| 2.75 | 20.39 | 0.772 | 0 errors |
+
+The cells now use 2.2 um. The replica keeps seven refcell0 a row, since the three cells scale alike.
+
+## One column with the sense timer before the layout
+
+Before the slice was drawn, one data column with the sense timer, the lean slice and 15 slice loads on VREF and on the timer's lines was read at tt with each part on its own supply (schematic, the landed 1.0 um read stack, one run). A read took 4.087 pJ: control logic 1.009, decoder and word lines 0.116, RBL and VREF charge 0.452, StrongARMs 1.573, timer and lines 0.720, output latches and Q 0.217 and the cells 0.001 pJ, and the parts added up to the single-supply run within 0.007%. Only the data column's Q toggled in that deck, so the output share is low by about 0.27 pJ against a read where every bit toggles. The control logic was the largest miss against its 0.5 pJ line. The deck was a design aid and is not kept; the energy bench now splits the whole macro the same way.
+
+## Read energy, third attempt
+
+With one sense timer for the 16 slices and the lean slice drawn 49.23 um tall, a read takes 5.80 pJ at tt against 4 pJ (energy at tt on the extracted slice, each part on its own supply in a copy of the macro, adding up to the single-supply run within 0.001%). The slices' own timing gates and most of their wiring are gone, and the 18.02 pJ of the first drawn slice fell to this split:
+
+| Part | First drawn slice (pJ) | Lean slice and timer (pJ) | Plan (pJ) |
+|---|---|---|---|
+| Control logic | 1.65 | 1.38 | 0.5 |
+| Decoder and word lines | 0.16 | 0.18 | 0.16 |
+| RBL and VREF charge | 0.92 | 0.45 | 0.36 |
+| StrongARM latches | 3.94 | 2.06 | 1.8 |
+| Sense timing | 9.91 | 0.97 | 0.75 |
+| Output latches and Q | 1.44 | 0.76 | 0.45 |
+| Whole read | 18.02 | 5.80 | 4.02 |
+
+On the schematic the same read took 4.61 pJ. The extracted wiring adds about 0.4 pJ to the StrongARMs, 0.4 pJ to the timer's lines and 0.26 pJ to the outputs. The control logic is the largest miss: its clock tree, the 38 input and data latches that open every cycle, and the port buffers switch in every read. This is the third recorded attempt, and the row stays in signoff/pending at 5.80 pJ.
+
+## Access on the lean slice
+
+Access at ss_cold is 5.905 ns on the schematic and 6.329 ns on the extracted slice (access at ss_cold, one run each). CLK to SE is 0.343 ns, inside the plan's 0.45 ns, but SE to the StrongARM output takes 0.591 ns against 0.25 ns and that output to Q 0.395 ns against 0.15 ns for a 1 (0.579 and 0.314 ns for a 0). The extraction adds about 9 fF on each StrongARM output and 11 fF on its tail, which the 2.5 um tail devices drive at low overdrive, and the output inverters wait for OUTN to fall well below half supply. This is the second recorded attempt; the row stays in signoff/pending.
+
+## Read-stack fault stopped the column bench
+
+On the lean slice the planted read-stack fault (data cell at twice the replica cells' length) turns the read of 0 into a 1, and the column bench stopped on its check of Q, so the fault's runs gave no figure and the fault was not counted as caught (whole .ci/run of commit 0e3f70a). The bench now counts wrong reads (read_errors) and the margin script fails only where a wrong read comes with a margin of zero or more. With the fault the margin at tt is -35.56 mV with one wrong read (read_margin at tt on the patched netlists).
+
+## Standby at ff_hot stopped
+
+The standby bench at ff_hot stopped at 0.6 ns with "Timestep too small" (2.5e-21 s) at node CLK, during the supply ramp (standby at ff_hot for the datasheet, outside CI). With reltol 5e-4 it ran through, giving 9.05 uA, and at tt it gave 118.11 nA against 118.08 nA with 1e-3 (standby at each corner, one run each).
