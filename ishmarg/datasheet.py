@@ -158,6 +158,7 @@ class Config:
     goals: list
     benches: dict
     drawn: list
+    holding: dict = field(default_factory=dict)
 
 
 def read_toml(path):
@@ -203,7 +204,36 @@ def load_config(path):
         unknown = [corner for corner in row.corners if corner not in corners]
         if unknown:
             raise DatasheetError(f"{path}: row {row.name} names no corner {', '.join(unknown)}")
-    return Config(top.get("name", path.stem), path, corners, rows, goals, benches, drawn)
+    holding = {name: drawn_in_bench(bench, drawn, path) for name, bench in benches.items()}
+    return Config(top.get("name", path.stem), path, corners, rows, goals, benches, drawn, holding)
+
+
+def deck_files(deck, source):
+    """A deck and every file under the project that it includes, read in turn."""
+    texts, queue, seen = [], [ROOT / deck], set()
+    while queue:
+        path = queue.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        text = read_input(path, f"deck of {source}", DatasheetError)
+        texts.append(text)
+        for match in re.finditer(r"^\.include\s+\$ROOT/(\S+)", text, re.MULTILINE | re.IGNORECASE):
+            included = ROOT / match.group(1)
+            # Generated netlists under build/ hold kit cells only
+            if not match.group(1).startswith("build/"):
+                queue.append(included)
+    return texts
+
+
+def drawn_in_bench(bench, drawn, path):
+    """The drawn cells that a bench simulates: its cell list, or the decks it includes."""
+    if not drawn:
+        return []
+    if "deck" not in bench:
+        return [cell for cell in bench.get("cell", []) if cell in drawn]
+    texts = deck_files(bench["deck"], f"bench {bench['name']} in {path}")
+    return [cell for cell in drawn if any(re.search(rf"\b{cell}\b", text) for text in texts)]
 
 
 def row_points(row, config):
@@ -665,8 +695,16 @@ def table(header, lines):
     return "\n".join(text)
 
 
-def netlist_text(measurement):
-    return NETLISTS[measurement.netlist]
+def netlist_text(measurement, row, config):
+    """The run's word for a figure's netlist, with the drawn cells that its bench holds."""
+    text = NETLISTS[measurement.netlist]
+    if measurement.netlist != "schematic" or not config.drawn:
+        return text
+    bench = row.figure.split(".")[0]
+    if bench not in config.holding:
+        raise DatasheetError(f"row {row.name}: bench {bench} is not in {config.path}")
+    cells = config.holding[bench]
+    return f"schematic, {', '.join(cells)} extracted" if cells else text
 
 
 def timing_section(results, config):
@@ -711,7 +749,7 @@ def timing_section(results, config):
     return table(["Parameter", "Value", "Where", "Row", "Run"], lines)
 
 
-def results_tables(results):
+def results_tables(results, config):
     summary_lines, every_lines = [], []
     for result in results.rows.values():
         row = result.row
@@ -730,7 +768,8 @@ def results_tables(results):
         for measurement in result.measurements:
             every_lines.append([row.about, row.limit_text(),
                                 point_text(measurement.key, measurement.statistic, measurement.samples),
-                                figure_cell(measurement, row), netlist_text(measurement), measurement.run])
+                                figure_cell(measurement, row), netlist_text(measurement, row, config),
+                                measurement.run])
         for key in result.missing:
             every_lines.append([row.about, row.limit_text(), point_text(key), "not measured", "", "listed as pending"])
     summary = table(["Row", "Limit", "Worst figure", "Where", "Status"], summary_lines)
@@ -757,9 +796,9 @@ def drawn_note(config):
         return "Every cell is simulated from its schematic."
     cells = ", ".join(config.drawn)
     return (f"The configuration names the drawn layout of {cells}, so every bench that holds it simulates it "
-            "extracted (capacitance only), and the other cells from their schematics. The Netlist column repeats "
-            "the run's own word for each bench's netlists (schematic, extracted layout, or as configured where the "
-            "run names no single kind).")
+            "extracted (capacitance only), and the other cells from their schematics. The run itself labels "
+            f"each figure of this configuration schematic, so the Netlist column adds {cells} where the "
+            "bench's deck or cell list holds it.")
 
 
 def area_section(runs, slice_runs):
@@ -907,7 +946,7 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
         "names. The first table gives each row's worst figure, the one nearest to its limit or furthest past it. "
         "The table under Every figure gives each figure with the run that made it.",
     ]
-    summary, every = results_tables(results)
+    summary, every = results_tables(results, config)
     parts += [summary]
     goals = goals_table(results)
     if goals:
@@ -916,7 +955,7 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
     elif not any(run.report for run in results.runs):
         parts += ["The runs given have no report.json, so the goals of the configuration (the hold static noise "
                   "margin, mean less six sigmas) are not reported here."]
-    _, slice_every = results_tables(slice_results)
+    _, slice_every = results_tables(slice_results, slice_results.config)
     parts += [
         "### Every figure",
         drawn_note(config),

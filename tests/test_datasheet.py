@@ -57,6 +57,10 @@ def measurement(value, corner="tt"):
                                  RUN_TEXT)
 
 
+def row_of(figure):
+    return datasheet.Row("row", figure, "Row", "mV", None, None, ["tt"], {}, None, None, False)
+
+
 def row(minimum=None, maximum=None):
     return datasheet.Row("row", "bench.figure", "Row", "mV", minimum, maximum, ["tt"], {}, None, None, False)
 
@@ -66,10 +70,32 @@ def test_known_table_gives_known_rows(tmp_path, capsys):
     status, page, error = generate(tmp_path, capsys)
     assert status == 0, error
     assert table_line(page, "Read margin, worst-leakage column", "at least 30 mV", "ss_cold, 1.08 V, -40 C",
-                      "62.49 mV", "schematic", RUN_TEXT)
+                      "62.49 mV", "schematic, ishmarg_sa_slice extracted", RUN_TEXT)
     assert table_line(page, "Sense-amplifier input offset sigma, untrimmed, extracted slice", "at most 5 mV",
                       "tt, 1.2 V, 27 C, sigma of 40 samples", "2.902 mV", "extracted layout", RUN_TEXT)
     assert table_line(page, "ishmarg_sa_slice", "703.65 um2", RUN_TEXT)
+
+
+def test_netlist_names_the_drawn_cell_that_a_bench_holds(tmp_path):
+    config = datasheet.load_config(CASES / "ishmarg.toml")
+    assert config.holding["access"] == ["ishmarg_sa_slice"]
+    assert config.holding["timing"] == ["ishmarg_sa_slice"]
+    assert config.holding["read_margin"] == ["ishmarg_sa_slice"]
+    assert config.holding["hold_snm"] == []
+    hold = datasheet.Row("hold", "hold_snm.mean_mv", "Hold", "mV", None, None, ["tt"], {}, None, None, False)
+    assert datasheet.netlist_text(measurement(400.0), hold, config) == "schematic"
+
+
+def test_netlist_of_an_unknown_bench_fails(tmp_path):
+    config = datasheet.load_config(CASES / "ishmarg.toml")
+    with pytest.raises(datasheet.DatasheetError, match="bench nobench"):
+        datasheet.netlist_text(measurement(1.0), row_of("nobench.figure"), config)
+
+
+def test_missing_deck_fails(tmp_path):
+    bench = {"name": "hold_snm", "deck": "benches/no_such_deck.sp"}
+    with pytest.raises(datasheet.DatasheetError, match="no_such_deck"):
+        datasheet.drawn_in_bench(bench, ["ishmarg_sa_slice"], tmp_path / "ishmarg.toml")
 
 
 def test_first_lines_name_the_command_and_the_run(tmp_path, capsys):
@@ -84,7 +110,7 @@ def test_missed_figure_shows_its_limit(tmp_path, capsys):
     status, page, error = generate(tmp_path, capsys)
     assert status == 0, error
     assert table_line(page, "Clock-to-data read access", "at most 6 ns", "ss_cold, 1.08 V, -40 C",
-                      "6.529 ns, missed (limit at most 6 ns)", "schematic", RUN_TEXT)
+                      "6.529 ns, missed (limit at most 6 ns)", "schematic, ishmarg_sa_slice extracted", RUN_TEXT)
     assert table_line(page, "Read", "17.98 pJ, missed (limit at most 4 pJ)", "at most 4 pJ", "tt, 1.2 V, 27 C",
                       RUN_TEXT)
 
