@@ -48,16 +48,18 @@ cq Q 0 20f
 * constant currents out of RBL and VREF
 * The slope of each node gives its capacitance at every level it passes,
 * once the cells' own leakage at that level is added to the probe current.
+* The slice's input nodes trail RBL and VREF through the open pass gates, and
+* their distance over the slope is the lag that the model carries.
 irbl xcol.rbl 0 PWL(0 0 {probe_start} 0 {probe_start+0.1n} {rbl_probe})
 ivref xcol.vref 0 PWL(0 0 {probe_start} 0 {probe_start+0.1n} {vref_probe})
 
-.save v(vdd) v(xcol.rbl) v(xcol.vref)
+.save v(vdd) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)
 .tran 0.2n {probe_stop} uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata caps.txt v(vdd) v(xcol.rbl) v(xcol.vref)
+wrdata caps.txt v(vdd) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)
 .endc
 .end

@@ -74,40 +74,35 @@ crwl13 RWL13 0 44f
 crwl14 RWL14 0 44f
 crwl15 RWL15 0 44f
 
-.save v(vdd) v(clk) v(rwl0) v(rwl1) v(tap) v(preg) i(vrblm) i(vvrefm)
-.tran 0.05n 68n uic
+.save v(vdd) v(clk) v(rwl1) v(tap) v(preg) i(vrblm) i(vvrefm)
+.tran 0.05n 38n uic
 
 .control
 run
 let half = vecmax(v(vdd))/2
 
-* Edges of the reads of a 1 (row 0) and a 0 (row 1)
-meas tran clk1 when v(clk)=$&half rise=1 td=39n
-meas tran clk0 when v(clk)=$&half rise=1 td=59n
-meas tran release1 when v(preg)=$&half rise=1 td=40n
-meas tran release0 when v(preg)=$&half rise=1 td=60n
-meas tran fall1 when v(rwl0)=$&half fall=1 td=40n
-meas tran fall0 when v(rwl1)=$&half fall=1 td=60n
-meas tran isolate1 when v(tap)=$&half fall=1 td=45n
-meas tran isolate0 when v(tap)=$&half fall=1 td=65n
+* Edges of the read of row 1 at 30 ns, the second read after CE rises
+* Row 1 holds 0, so its cell draws from RBLM while replica row 1 draws from VREFM.
+meas tran clk when v(clk)=$&half rise=1 td=29n
+meas tran release when v(preg)=$&half rise=1 td=30n
+meas tran fall when v(rwl1)=$&half fall=1 td=30n
+meas tran isolate when v(tap)=$&half fall=1 td=35n
 * The timer takes CLK from the pin, so isolation can come before the word line falls.
-if clk1 gt 41e-9 or clk0 gt 61e-9 or release1 gt fall1 or release0 gt fall0 or isolate1 gt 48e-9 or isolate0 gt 68e-9 or isolate1 lt 45e-9 or isolate0 lt 65e-9
-  echo "error: clock, word-line or isolation edges outside the reads at 40 ns and 60 ns"
+if clk gt 31e-9 or release gt fall or isolate gt 38e-9 or isolate lt 35e-9
+  echo "error: clock, word-line or isolation edges outside the read at 30 ns"
   quit 1
 end
 
-* Charge each read takes from precharge release to isolation, over the steady current before the falling edge
-meas tran charge1 integ i(vvrefm) from=$&release1 to=$&isolate1
-meas tran charge0 integ i(vrblm) from=$&release0 to=$&isolate0
-meas tran steady1 avg i(vvrefm) from=44.4n to=44.9n
-meas tran steady0 avg i(vrblm) from=64.4n to=64.9n
+* Charge each node gives from precharge release to isolation, over its steady current before the falling edge
+meas tran charge1 integ i(vvrefm) from=$&release to=$&isolate
+meas tran charge0 integ i(vrblm) from=$&release to=$&isolate
+meas tran steady1 avg i(vvrefm) from=34.4n to=34.9n
+meas tran steady0 avg i(vrblm) from=34.4n to=34.9n
 let window1 = charge1/steady1
 let window0 = charge0/steady0
-let isolation_after_fall1 = isolate1 - fall1
-let release_after_clk1 = release1 - clk1
+let release_after_clk1 = release - clk
 echo "window1 = $&window1"
 echo "window0 = $&window0"
-echo "isolation_after_fall1 = $&isolation_after_fall1"
 echo "release_after_clk1 = $&release_after_clk1"
 .endc
 .end

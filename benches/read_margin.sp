@@ -113,7 +113,7 @@ end
 * Write the waveforms that the script checks for the sense window and overshoot
 set wr_singlescale
 set wr_vecnames
-wrdata window.txt v(vdd) v(clk) v(xcol.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn)
+wrdata window.txt v(vdd) v(clk) v(xcol.se) v(xcol.rbl) v(xcol.vref) v(xcol.xsa.inp) v(xcol.xsa.inn) v(xcol.tap)
 echo "tse1 = $&tse1"
 echo "tse11 = $&tse11"
 echo "tse0 = $&tse0"

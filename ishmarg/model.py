@@ -31,6 +31,12 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # Fit domain of the read-buffer tables, as a share of the supply
 LOWEST_SHARE = 0.3
 
+# Supplies at which the window, C(V) and the input lag are fitted, besides the point's own
+FIT_SUPPLIES = (0.9, 1.32)
+
+# Drops below the supply over which the input nodes' lag is taken
+LAG_DROPS = (0.1, 0.6)
+
 # Currents below this are taken as this in the leakage fits
 CURRENT_FLOOR = 1e-15
 
@@ -38,7 +44,8 @@ CELL_COLUMNS = ["i(vread0)", "i(vleak0)", "i(vread1)", "i(vleak1)",
                 "i(vref0on)", "i(vref0off)", "i(vref1on)", "i(vref1off)"]
 READ_FITS = {"read0": "i(vread0)", "replica_on": "i(vref0on)"}
 LEAK_FITS = {"leak0": "i(vleak0)", "read1": "i(vread1)", "replica_off": "i(vref0off)", "replica1_on": "i(vref1on)"}
-CAP_COLUMNS = ["v(vdd)", "v(xcol.rbl)", "v(xcol.vref)"]
+CAP_COLUMNS = ["v(vdd)", "v(xcol.rbl)", "v(xcol.vref)", "v(xcol.xsa.inp)", "v(xcol.xsa.inn)"]
+COLUMN_COLUMNS = ["v(vdd)", "v(xcol.tap)", "v(xcol.rbl)", "v(xcol.vref)", "v(xcol.xsa.inp)", "v(xcol.xsa.inn)"]
 
 # Budget terms in print order, in mV
 TERMS = [
@@ -48,6 +55,9 @@ TERMS = [
     ("half_swing_mv", "half read swing"),
     ("leakage_mv", "less half the read-1 drop"),
     ("reference_error_mv", "less reference error"),
+    ("node_dv_mv", "difference on RBL and VREF at isolation"),
+    ("lag_mv", "less input-node lag behind RBL and VREF"),
+    ("kick_mv", "less isolation kick"),
     ("dv_mv", "difference at sense time"),
     ("offset_systematic_mv", "less systematic offset"),
     ("sigma_term_mv", f"less {SIGMAS} sigma of offset and noise"),
@@ -172,12 +182,30 @@ def macro_failure_probability(read_probability, bits=BITS):
     return float(-np.expm1(bits * np.log1p(-read_probability)))
 
 
+def at_supply(point, supply):
+    """Window, C(V) tables and input lag of a point, interpolated linearly to a supply inside its fit."""
+    check_supply(point, supply)
+    supplies = point["fit_supply_v"]
+    window, capacitance, lag = point["window"], point["capacitance"], point["lag"]
+
+    def scalar(values):
+        return float(np.interp(supply, supplies, values))
+
+    def table(rows):
+        return [float(value) for value in np.array([np.interp(supply, supplies, column) for column in zip(*rows)])]
+
+    return {
+        "read1_s": scalar(window["read1_s"]), "read0_s": scalar(window["read0_s"]),
+        "rbl_f": table(capacitance["rbl_f"]), "vref_f": table(capacitance["vref_f"]),
+        "rbl_lag_s": scalar(lag["rbl_s"]), "vref_lag_s": scalar(lag["vref_s"]),
+    }
+
+
 def budget(point, supply):
     """Every term of the read budget of a fitted point at a supply, in mV."""
-    check_supply(point, supply)
+    fitted = at_supply(point, supply)
     drops = point["capacitance"]["drop_v"]
-    rbl = point["capacitance"]["rbl_f"]
-    vref = point["capacitance"]["vref_f"]
+    rbl, vref = fitted["rbl_f"], fitted["vref_f"]
     fits = point["fits"]
     floor = LOWEST_SHARE * supply
 
@@ -189,11 +217,17 @@ def budget(point, supply):
 
     read0, leak0, read1 = on("read0"), off("leak0"), off("read1")
     replica_on, replica_off, replica1_on = on("replica_on"), off("replica_off"), off("replica1_on")
-    window1, window0 = point["window"]["read1_s"], point["window"]["read0_s"]
+    window1, window0 = fitted["read1_s"], fitted["read0_s"]
 
     # Read of 0 with the 14 other cells holding 0, read of 1 with 15
-    swing0 = drop_after(window0, supply, rbl, lambda v: read0(v) + (ROWS - 2) * leak0(v), drops, floor)
-    leak1 = drop_after(window1, supply, rbl, lambda v: read1(v) + (ROWS - 1) * leak0(v), drops, floor)
+    def rbl0(v):
+        return read0(v) + (ROWS - 2) * leak0(v)
+
+    def rbl1(v):
+        return read1(v) + (ROWS - 1) * leak0(v)
+
+    swing0 = drop_after(window0, supply, rbl, rbl0, drops, floor)
+    leak1 = drop_after(window1, supply, rbl, rbl1, drops, floor)
 
     # Replica row on, 15 replica rows off
     def replica(v):
@@ -202,16 +236,31 @@ def budget(point, supply):
     reference1 = drop_after(window1, supply, vref, replica, drops, floor)
     reference0 = drop_after(window0, supply, vref, replica, drops, floor)
 
+    # Input nodes trail each node by its lag times its slope at isolation
+    def trail(drop, current, table, lag):
+        return lag * current(supply - drop) / float(np.interp(drop, drops, table))
+
+    lag1 = trail(reference1, replica, vref, fitted["vref_lag_s"]) - trail(leak1, rbl1, rbl, fitted["rbl_lag_s"])
+    lag0 = trail(swing0, rbl0, rbl, fitted["rbl_lag_s"]) - trail(reference0, replica, vref, fitted["vref_lag_s"])
+
+    # Difference of each read on the nodes, at the input nodes and after the kick
+    node1, node0 = reference1 - leak1, swing0 - reference0
+    kick1, kick0 = 1e-3 * point["kick"]["read1_mv"], 1e-3 * point["kick"]["read0_mv"]
+    sides = [(node1 - lag1 - kick1, node1, lag1, kick1), (node0 - lag0 - kick0, node0, lag0, kick0)]
+    dv, node_dv, lag, kick = min(sides)
+
     terms = {
         "swing0_mv": 1e3 * swing0,
         "leak1_mv": 1e3 * leak1,
         "reference_mv": 1e3 * (reference0 + reference1) / 2,
         "half_swing_mv": 1e3 * swing0 / 2,
         "leakage_mv": 1e3 * leak1 / 2,
+        "node_dv_mv": 1e3 * node_dv,
+        "lag_mv": 1e3 * lag,
+        "kick_mv": 1e3 * kick,
+        "dv_mv": 1e3 * dv,
     }
-    dv1, dv0 = 1e3 * (reference1 - leak1), 1e3 * (swing0 - reference0)
-    terms["dv_mv"] = min(dv1, dv0)
-    terms["reference_error_mv"] = terms["half_swing_mv"] - terms["leakage_mv"] - terms["dv_mv"]
+    terms["reference_error_mv"] = terms["half_swing_mv"] - terms["leakage_mv"] - terms["node_dv_mv"]
     terms["offset_systematic_mv"] = abs(point["offset_systematic_mv"])
     terms["sigma_term_mv"] = sigma_term(point["offset_sigma_mv"], point["noise_mv"])
     terms["margin_mv"] = terms["dv_mv"] - terms["offset_systematic_mv"] - terms["sigma_term_mv"]
@@ -229,6 +278,13 @@ REQUIRED = {
 }
 
 
+def number_list(value, length=None):
+    if not isinstance(value, list) or (length is not None and len(value) != length):
+        return False
+    return all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+               for item in value)
+
+
 def check_point(name, point):
     for key, kind in REQUIRED.items():
         if key not in point:
@@ -240,18 +296,39 @@ def check_point(name, point):
     if point["process"] not in PROCESSES:
         raise ModelError(f"point {name}: no process {point['process']!r}")
     for group, keys in (("fits", [*READ_FITS, *LEAK_FITS]), ("window", ["read1_s", "read0_s"]),
-                        ("capacitance", ["drop_v", "rbl_f", "vref_f"])):
+                        ("capacitance", ["drop_v", "rbl_f", "vref_f"]), ("lag", ["rbl_s", "vref_s"]),
+                        ("kick", ["read1_mv", "read0_mv"])):
         if not isinstance(point.get(group), dict):
             raise ModelError(f"point {name} has no {group}")
         missing = [key for key in keys if key not in point[group]]
         if missing:
             raise ModelError(f"point {name}: {group} has no {', '.join(missing)}")
+
+    # Supplies of the fit, in rising order, and the range that they span
+    supplies = point.get("fit_supply_v")
+    if not number_list(supplies) or len(supplies) < 2 or any(b <= a for a, b in zip(supplies, supplies[1:])):
+        raise ModelError(f"point {name}: fit_supply_v is not a rising list of two or more supplies")
+    if abs(supplies[0] - point["supply_min"]) > 1e-9 or abs(supplies[-1] - point["supply_max"]) > 1e-9:
+        raise ModelError(f"point {name}: supply_min and supply_max are not the ends of fit_supply_v")
+    count = len(supplies)
+    for group, key in (("window", "read1_s"), ("window", "read0_s"), ("lag", "rbl_s"), ("lag", "vref_s")):
+        if not number_list(point[group][key], count):
+            raise ModelError(f"point {name}: {group} {key} is not a list of {count} numbers, one a fitted supply")
+    for key in ("read1_mv", "read0_mv"):
+        if not number_list([point["kick"][key]]):
+            raise ModelError(f"point {name}: kick {key} is not a number")
+
+    # One C(V) table a fitted supply, each as long as the drops
     table = point["capacitance"]
-    lengths = {len(table[key]) if isinstance(table[key], list) else -1 for key in ("drop_v", "rbl_f", "vref_f")}
-    if len(lengths) != 1 or lengths.pop() < 2:
-        raise ModelError(f"point {name}: capacitance tables are not lists of one length")
-    if any(value <= 0 for value in table["rbl_f"] + table["vref_f"]):
-        raise ModelError(f"point {name}: a capacitance is not positive")
+    drops = table["drop_v"]
+    if not number_list(drops) or len(drops) < 2:
+        raise ModelError(f"point {name}: capacitance drop_v is not a list of two or more drops")
+    for key in ("rbl_f", "vref_f"):
+        rows = table[key]
+        if not isinstance(rows, list) or len(rows) != count or not all(number_list(row, len(drops)) for row in rows):
+            raise ModelError(f"point {name}: capacitance {key} is not {count} tables of {len(drops)} values")
+        if any(value <= 0 for row in rows for value in row):
+            raise ModelError(f"point {name}: a capacitance is not positive")
 
 
 def load_parameters(path=PARAMETERS):
@@ -338,8 +415,20 @@ def deck_param(deck, name):
     raise ModelError(f"deck has no .param {name}")
 
 
+def lag_time(time, node, follower, start, supply):
+    """Median delay of an input node behind a node falling at a steady rate, over the LAG_DROPS levels."""
+    keep = time >= start
+    time, node, follower = time[keep], node[keep], follower[keep]
+    slope = np.gradient(node, time)
+    level = supply - node
+    inside = (level >= LAG_DROPS[0]) & (level <= LAG_DROPS[1]) & (slope < 0)
+    if np.count_nonzero(inside) < 5:
+        raise ModelError(f"too few samples between {LAG_DROPS[0]:.2f} and {LAG_DROPS[1]:.2f} V down to take the lag")
+    return float(np.median((follower[inside] - node[inside]) / -slope[inside]))
+
+
 def capacitance_fits(workdir, header, netlist, fits, supply, drops):
-    """RBL and VREF capacitance against drop from a constant-current discharge of the idle column."""
+    """C(V) of RBL and VREF and the input nodes' lag from a constant-current discharge of the idle column."""
     column.simulate(CAPS_DECK, [], workdir, header, netlist, label="model")
     deck = CAPS_DECK.read_text()
     time, waves = column.read_waves(workdir / "caps.txt", CAP_COLUMNS)
@@ -355,7 +444,9 @@ def capacitance_fits(workdir, header, netlist, fits, supply, drops):
                             start, drops)
     vref = capacitance_table(time, waves["v(xcol.vref)"], supply, deck_param(deck, "vref_probe"), vref_leakage,
                              start, drops)
-    return {"drop_v": list(map(float, drops)), "rbl_f": rbl, "vref_f": vref}
+    lag = {"rbl_s": lag_time(time, waves["v(xcol.rbl)"], waves["v(xcol.xsa.inp)"], start, supply),
+           "vref_s": lag_time(time, waves["v(xcol.vref)"], waves["v(xcol.xsa.inn)"], start, supply)}
+    return rbl, vref, lag
 
 
 def window_fit(workdir, header, netlist):
@@ -363,6 +454,65 @@ def window_fit(workdir, header, netlist):
                               label="model")
     return {"read1_s": figures["window1"], "read0_s": figures["window0"],
             "release_after_clk_s": figures["release_after_clk1"]}
+
+
+def supply_header(header, supply, folder):
+    """Copy of the run's header with the supply parameter set to supply."""
+    text = Path(header).read_text()
+    lines = text.splitlines()
+    index = [number for number, line in enumerate(lines) if line.replace(" ", "").lower().startswith(".paramvdd=")]
+    if len(index) != 1:
+        raise ModelError(f"{header} has {len(index)} lines '.param vdd=', not one")
+    lines[index[0]] = f".param vdd={supply:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def supply_fits(workdir, header, netlist, fits, supplies, drops):
+    """Window, C(V) tables and input lag at each fitted supply, each run in its own folder."""
+    window = {"read1_s": [], "read0_s": [], "release_after_clk_s": []}
+    capacitance = {"drop_v": list(map(float, drops)), "rbl_f": [], "vref_f": []}
+    lag = {"rbl_s": [], "vref_s": []}
+    for supply in supplies:
+        folder = workdir / f"supply_{supply:.2f}V"
+        print(f"model: fitting the window, C(V) and lag at {supply:g} V", flush=True)
+        supplied = supply_header(header, supply, folder)
+        rbl, vref, lags = capacitance_fits(folder, supplied, netlist, fits, supply, drops)
+        capacitance["rbl_f"].append(rbl)
+        capacitance["vref_f"].append(vref)
+        for key in lag:
+            lag[key].append(lags[key])
+        for key, value in window_fit(folder, supplied, netlist).items():
+            window[key].append(value)
+    return window, capacitance, lag
+
+
+def column_terms(path, sense_times):
+    """Node difference at isolation, input lag and isolation kick of a read of 1 and of 0 on the column, in V.
+
+    Isolation is the last TAP fall through half the supply before each read's SE edge.
+    """
+    time, waves = column.read_waves(path, COLUMN_COLUMNS)
+    supply = float(np.max(waves["v(vdd)"]))
+    falls = column.crossings(time, waves["v(xcol.tap)"], supply / 2, False)
+    terms = {}
+    for side, sign in (("read1", 1.0), ("read0", -1.0)):
+        sense = sense_times[side]
+        before = falls[falls < sense]
+        if before.size == 0:
+            raise ModelError(f"no isolation before SE at {1e9 * sense:.2f} ns")
+        isolate = before[-1]
+
+        def difference(positive, negative, moment):
+            return sign * float(np.interp(moment, time, waves[positive]) - np.interp(moment, time, waves[negative]))
+
+        nodes = difference("v(xcol.rbl)", "v(xcol.vref)", isolate)
+        inputs = difference("v(xcol.xsa.inp)", "v(xcol.xsa.inn)", isolate)
+        sensed = difference("v(xcol.xsa.inp)", "v(xcol.xsa.inn)", sense)
+        terms[side] = {"node_dv": nodes, "lag": nodes - inputs, "kick": inputs - sensed, "dv": sensed}
+    return terms
 
 
 def print_budget(terms, heading):
@@ -385,16 +535,19 @@ def bench(_):
     header, netlist = environment["header"], environment["netlist"]
     supply = float(environment["vdd"])
     drops = np.round(np.arange(0.0, 0.801, 0.05), 3)
+    supplies = sorted({round(value, 4) for value in (*FIT_SUPPLIES, supply)})
 
     try:
         # Block benches
-        fits, (supply_min, supply_max) = cell_fits(workdir, header, netlist)
-        capacitance = capacitance_fits(workdir, header, netlist, fits, supply, drops)
-        window = window_fit(workdir, header, netlist)
+        fits, (cell_min, cell_max) = cell_fits(workdir, header, netlist)
+        if supplies[0] < cell_min - 1e-9 or supplies[-1] > cell_max + 1e-9:
+            raise ModelError(f"the cell fit covers {cell_min:g} to {cell_max:g} V, not every fitted supply")
+        window, capacitance, lag = supply_fits(workdir, header, netlist, fits, supplies, drops)
 
-        # Slice offset and noise at the column's VREF level
-        figures = column.simulate(column.COLUMN_DECK, ["inp1", "inn1", "inp0", "inn0", "vref_se"],
+        # Extracted column, then slice offset and noise at its VREF level
+        figures = column.simulate(column.COLUMN_DECK, ["tse1", "tse0", "inp1", "inn1", "inp0", "inn0", "vref_se"],
                                   workdir, header, netlist, label="model")
+        measured = column_terms(workdir / "window.txt", {"read1": figures["tse1"], "read0": figures["tse0"]})
         offset = column.simulate(column.OFFSET_DECK, ["trip_up_mv", "trip_down_mv"], workdir, header, netlist,
                                  {"vref_level": figures["vref_se"]}, label="model")
         noise = column.simulate(column.NOISE_DECK, ["noise_mv"], workdir, header, netlist,
@@ -402,13 +555,15 @@ def bench(_):
 
         point = {
             "process": environment["process"], "temp": float(environment["temp"]), "vdd": supply,
-            "supply_min": supply_min, "supply_max": supply_max,
+            "supply_min": supplies[0], "supply_max": supplies[-1],
             "offset_systematic_mv": column.systematic_offset(offset["trip_up_mv"], offset["trip_down_mv"]),
             "offset_sigma_mv": float(environment["offset_sigma_mv"]),
             "noise_mv": noise["noise_mv"],
             "column_margin_mv": 0.0,
             "run": "",
-            "fits": fits, "window": window, "capacitance": capacitance,
+            "fit_supply_v": supplies,
+            "fits": fits, "window": window, "capacitance": capacitance, "lag": lag,
+            "kick": {"read1_mv": 1e3 * measured["read1"]["kick"], "read0_mv": 1e3 * measured["read0"]["kick"]},
         }
 
         # Extracted column against the model
@@ -431,9 +586,20 @@ def bench(_):
     for name, fit in fits.items():
         quality = fit.get("max_error_pct", fit.get("max_log_error"))
         print(f"fit_{name}_error = {quality:.4g}")
-    print(f"window_read1_ns = {1e9 * window['read1_s']:.4f}")
-    print(f"c_rbl_ff = {1e15 * capacitance['rbl_f'][0]:.2f}")
-    print(f"c_vref_ff = {1e15 * capacitance['vref_f'][0]:.2f}")
+    own = supplies.index(supply)
+    print(f"window_read1_ns = {1e9 * window['read1_s'][own]:.4f}")
+    print(f"c_rbl_ff = {1e15 * capacitance['rbl_f'][own][0]:.2f}")
+    print(f"c_vref_ff = {1e15 * capacitance['vref_f'][own][0]:.2f}")
+    print(f"lag_rbl_ps = {1e12 * lag['rbl_s'][own]:.2f}")
+    print(f"lag_vref_ps = {1e12 * lag['vref_s'][own]:.2f}")
+
+    # The column's own terms of the binding read beside the model's
+    side = "read1" if measured["read1"]["dv"] <= measured["read0"]["dv"] else "read0"
+    print(f"column_side = {1 if side == 'read1' else 0}")
+    for key in ("node_dv", "lag", "kick"):
+        print(f"column_{key}_mv = {1e3 * measured[side][key]:.2f}")
+    print(f"model_node_dv_mv = {terms['node_dv_mv']:.2f}")
+    print(f"model_lag_mv = {terms['lag_mv']:.2f}")
     print(f"model_dv_mv = {terms['dv_mv']:.2f}")
     print(f"column_dv_mv = {column_dv:.2f}")
     print(f"model_margin_mv = {terms['margin_mv']:.2f}")
@@ -482,8 +648,10 @@ def show_margin(args):
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    fitted = ", ".join(f"{supply:g}" for supply in point["fit_supply_v"])
     print_budget(terms, f"Read budget, {args.corner}, {args.vdd:g} V, {args.temp:g} C "
-                        f"(model; fitted at {point['vdd']:g} V, {point['run']})")
+                        f"(model; window, C(V) and lag fitted at {fitted} V, {point['run']})")
+    print(f"  the isolation kick is the extracted column's at {point['vdd']:g} V, held at every supply")
     print(f"  noise is an estimate from .noise: {point['noise_mv']:.3f} mV; "
           f"offset sigma {point['offset_sigma_mv']:.2f} mV")
     return 0
@@ -549,7 +717,7 @@ def main(argv=None):
             command.add_argument("--vdd", type=float, required=True, help="supply in V")
         else:
             command.add_argument("--start", type=float, default=0.9)
-            command.add_argument("--stop", type=float, default=1.4)
+            command.add_argument("--stop", type=float, default=1.32)
             command.add_argument("--step", type=float, default=0.02)
 
     table = commands.add_parser("budget", help="print the budget table at every fitted point")

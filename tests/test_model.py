@@ -26,17 +26,21 @@ def column_point(c_rbl=100e-15, c_vref=None, replica_scale=1.0, offset=0.0, sigm
     if c_vref is None:
         c_vref = 2 * model.REPLICA_ON * c_rbl
     drops = [0.0, 0.4, 0.8]
+    supplies = [1.0, 1.4]
     return {
         "process": "tt", "temp": 27.0, "vdd": SUPPLY, "supply_min": 1.0, "supply_max": 1.4,
         "offset_systematic_mv": offset, "offset_sigma_mv": sigma, "noise_mv": noise,
         "column_margin_mv": 1.0, "run": "tests",
+        "fit_supply_v": supplies,
         "fits": {
             "read0": flat_current(CELL_CURRENT),
             "replica_on": flat_current(CELL_CURRENT * replica_scale),
             "leak0": no_leakage(), "read1": no_leakage(), "replica_off": no_leakage(), "replica1_on": no_leakage(),
         },
-        "window": {"read1_s": WINDOW, "read0_s": WINDOW},
-        "capacitance": {"drop_v": drops, "rbl_f": [c_rbl] * 3, "vref_f": [c_vref] * 3},
+        "window": {"read1_s": [WINDOW] * 2, "read0_s": [WINDOW] * 2},
+        "capacitance": {"drop_v": drops, "rbl_f": [[c_rbl] * 3] * 2, "vref_f": [[c_vref] * 3] * 2},
+        "lag": {"rbl_s": [0.0, 0.0], "vref_s": [0.0, 0.0]},
+        "kick": {"read1_mv": 0.0, "read0_mv": 0.0},
     }
 
 
@@ -80,6 +84,150 @@ def test_leakage_lowers_the_one_level():
     terms = model.budget(point, SUPPLY)
     assert terms["leak1_mv"] == pytest.approx(75.0, rel=1e-3)
     assert terms["dv_mv"] == pytest.approx(terms["reference_mv"] - 75.0, rel=1e-3)
+
+
+# Supply fit, lag and kick
+def test_window_is_interpolated_between_fitted_supplies():
+    # 4 ns at 1.0 V and 6 ns at 1.4 V give 5 ns at 1.2 V, so the known 500 mV swing
+    point = column_point()
+    point["window"] = {"read1_s": [4e-9, 6e-9], "read0_s": [4e-9, 6e-9]}
+    terms = model.budget(point, SUPPLY)
+    assert terms["swing0_mv"] == pytest.approx(500.0, rel=1e-4)
+    assert terms["margin_mv"] == pytest.approx(250.0, rel=1e-4)
+
+
+def test_capacitance_is_interpolated_between_fitted_supplies():
+    # 100 fF at 1.0 V and 300 fF at 1.4 V give 200 fF at 1.2 V, so half the swing
+    point = column_point()
+    point["capacitance"]["rbl_f"] = [[100e-15] * 3, [300e-15] * 3]
+    point["capacitance"]["vref_f"] = [[1400e-15] * 3, [4200e-15] * 3]
+    assert model.budget(point, SUPPLY)["swing0_mv"] == pytest.approx(250.0, rel=1e-4)
+
+
+def test_own_supply_uses_its_own_fit():
+    point = column_point()
+    point["fit_supply_v"] = [1.0, 1.2, 1.4]
+    point["window"] = {"read1_s": [1e-9, WINDOW, 9e-9], "read0_s": [1e-9, WINDOW, 9e-9]}
+    point["capacitance"]["rbl_f"] = [[100e-15] * 3] * 3
+    point["capacitance"]["vref_f"] = [[1400e-15] * 3] * 3
+    point["lag"] = {"rbl_s": [0.0] * 3, "vref_s": [0.0] * 3}
+    assert model.budget(point, SUPPLY)["swing0_mv"] == pytest.approx(500.0, rel=1e-4)
+
+
+def test_lag_takes_the_slope_times_the_delay():
+    # RBL falls 100 mV/ns in a read of 0 and the input trails it by 10 ps: 1 mV lost there, none for a 1
+    point = column_point()
+    point["lag"]["rbl_s"] = [10e-12, 10e-12]
+    terms = model.budget(point, SUPPLY)
+    assert terms["lag_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert terms["node_dv_mv"] == pytest.approx(250.0, rel=1e-4)
+    assert terms["dv_mv"] == pytest.approx(249.0, rel=1e-4)
+
+
+def test_vref_lag_costs_the_read_of_one():
+    # VREF falls 50 mV/ns and its input trails it by 40 ps: 2 mV lost for a 1, 2 mV gained for a 0
+    point = column_point()
+    point["lag"]["vref_s"] = [40e-12, 40e-12]
+    terms = model.budget(point, SUPPLY)
+    assert terms["lag_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert terms["dv_mv"] == pytest.approx(248.0, rel=1e-4)
+
+
+def test_kick_takes_the_worse_read():
+    point = column_point()
+    point["kick"] = {"read1_mv": 3.0, "read0_mv": 1.0}
+    terms = model.budget(point, SUPPLY)
+    assert terms["kick_mv"] == pytest.approx(3.0)
+    assert terms["dv_mv"] == pytest.approx(247.0, rel=1e-4)
+    assert terms["margin_mv"] == pytest.approx(247.0, rel=1e-4)
+
+
+def test_lag_time_of_a_known_ramp():
+    time = np.linspace(0, 40e-9, 4001)
+    node = 1.2 - 0.05e9 * time
+    follower = node + 20e-12 * 0.05e9
+    assert model.lag_time(time, node, follower, 1e-9, 1.2) == pytest.approx(20e-12, rel=1e-6)
+
+
+def test_lag_time_of_a_node_that_does_not_fall_fails():
+    time = np.linspace(0, 40e-9, 4001)
+    node = np.full_like(time, 1.2)
+    with pytest.raises(model.ModelError, match="too few samples"):
+        model.lag_time(time, node, node, 1e-9, 1.2)
+
+
+def write_column_waves(path, tap_fall=45.5e-9, sense=46e-9):
+    """RBL 60 mV over VREF for a 1, VREF 60 mV over RBL for a 0; inputs 2 mV behind, then kicked 1 mV."""
+    time = np.linspace(40e-9, 70e-9, 3001)
+    second = time - 20e-9
+    tap = np.where((time < tap_fall) | ((time > 50e-9) & (time < tap_fall + 20e-9)), 1.2, 0.0)
+    rbl = np.where(time < 55e-9, 1.0, 0.88)
+    vref = np.full_like(time, 0.94)
+    kicked = tap_fall + 0.2e-9
+    inp = np.where(time < 55e-9, 1.0 - 0.002 * (time < kicked) - 0.003 * (time >= kicked),
+                   0.88 + 0.002 * (second < kicked) + 0.003 * (second >= kicked))
+    inn = vref.copy()
+    columns = [time, np.full_like(time, 1.2), tap, rbl, vref, inp, inn]
+    lines = ["time " + " ".join(model.COLUMN_COLUMNS)]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return {"read1": sense, "read0": sense + 20e-9}
+
+
+def test_column_terms_split_lag_and_kick(tmp_path):
+    path = tmp_path / "window.txt"
+    terms = model.column_terms(path, write_column_waves(path))
+    for side in ("read1", "read0"):
+        assert terms[side]["node_dv"] == pytest.approx(0.06, abs=1e-6)
+        assert terms[side]["lag"] == pytest.approx(0.002, abs=1e-6)
+        assert terms[side]["kick"] == pytest.approx(0.001, abs=1e-6)
+        assert terms[side]["dv"] == pytest.approx(0.057, abs=1e-6)
+
+
+def test_column_terms_without_isolation_fail(tmp_path):
+    path = tmp_path / "window.txt"
+    sense = write_column_waves(path)
+    with pytest.raises(model.ModelError, match="no isolation"):
+        model.column_terms(path, {"read1": 41e-9, "read0": sense["read0"]})
+
+
+def test_column_terms_of_a_truncated_file_fail(tmp_path):
+    path = tmp_path / "window.txt"
+    path.write_text("time v(vdd)\n0 1.2\n")
+    with pytest.raises(Exception):
+        model.column_terms(path, {"read1": 46e-9, "read0": 66e-9})
+
+
+def test_supply_header_sets_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n.param offset_sigma_mv=5.0\n")
+    written = model.supply_header(header, 0.9, tmp_path / "supply_0.90V")
+    text = written.read_text()
+    assert ".param vdd=0.9\n" in text and "vdd=1.2" not in text and ".temp 27" in text
+
+
+def test_supply_header_without_a_supply_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(model.ModelError, match="param vdd"):
+        model.supply_header(header, 0.9, tmp_path / "out")
+
+
+@pytest.mark.parametrize("change", ["short_window", "short_table", "falling_supplies", "range_not_the_ends"])
+def test_supply_fit_out_of_shape_fails(tmp_path, change):
+    point = column_point()
+    if change == "short_window":
+        point["window"]["read0_s"] = [WINDOW]
+    elif change == "short_table":
+        point["capacitance"]["rbl_f"] = [[100e-15] * 3]
+    elif change == "falling_supplies":
+        point["fit_supply_v"] = [1.4, 1.0]
+    else:
+        point["supply_min"] = 0.9
+    path = tmp_path / "parameters.toml"
+    write_points(path, {"tt_27C": point})
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)
 
 
 # Failure probability
@@ -178,7 +326,8 @@ def test_parameter_file_without_points_fails(tmp_path):
         model.load_parameters(path)
 
 
-@pytest.mark.parametrize("group, key", [("fits", "read0"), ("window", "read1_s"), ("capacitance", "vref_f")])
+@pytest.mark.parametrize("group, key", [("fits", "read0"), ("window", "read1_s"), ("capacitance", "vref_f"),
+                                        ("lag", "rbl_s"), ("kick", "read0_mv")])
 def test_parameter_file_missing_a_term_fails(tmp_path, group, key):
     point = column_point()
     del point[group][key]
@@ -222,6 +371,24 @@ def test_margin_command_prints_every_term(tmp_path, capsys):
     for _, label in model.TERMS:
         assert label in out
     assert "failure probability, whole-macro read" in out
+
+
+@pytest.mark.parametrize("command", [["margin", "--vdd", "0.9"], ["sweep", "--start", "0.9", "--stop", "1.3"],
+                                     ["sweep", "--start", "1.2", "--stop", "1.5"]])
+def test_commands_refuse_a_supply_outside_the_fit(tmp_path, capsys, command):
+    path = tmp_path / "parameters.toml"
+    write_points(path, {"tt_27C": column_point()})
+    assert model.main([*command, "--corner", "tt", "--temp", "27", "--parameters", str(path)]) == 1
+    assert "outside the fitted supply range 1 to 1.4 V" in capsys.readouterr().err
+
+
+def test_margin_command_prints_the_fitted_supplies_and_the_kick(tmp_path, capsys):
+    path = tmp_path / "parameters.toml"
+    write_points(path, {"tt_27C": column_point()})
+    assert model.main(["margin", "--vdd", "1.1", "--corner", "tt", "--temp", "27", "--parameters", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "fitted at 1, 1.4 V" in out
+    assert "less isolation kick" in out and "less input-node lag" in out
 
 
 def test_margin_command_fails_on_a_missing_file(tmp_path, capsys):

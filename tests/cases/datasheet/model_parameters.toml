@@ -13,6 +13,7 @@ offset_sigma_mv = 25.0
 noise_mv = 0.4
 column_margin_mv = 90.0
 run = "tests, slow cold column"
+fit_supply_v = [1.0, 1.4]
 
 [point.ss_m40C.fits]
 
@@ -55,13 +56,21 @@ gamma = 0.0
 vthermal = 0.03
 
 [point.ss_m40C.window]
-read1_s = 5e-09
-read0_s = 5e-09
+read1_s = [5e-09, 5e-09]
+read0_s = [5e-09, 5e-09]
 
 [point.ss_m40C.capacitance]
 drop_v = [0.0, 0.4, 0.8]
-rbl_f = [1.5e-13, 1.5e-13, 1.5e-13]
-vref_f = [2.1e-12, 2.1e-12, 2.1e-12]
+rbl_f = [[1.5e-13, 1.5e-13, 1.5e-13], [1.5e-13, 1.5e-13, 1.5e-13]]
+vref_f = [[2.1e-12, 2.1e-12, 2.1e-12], [2.1e-12, 2.1e-12, 2.1e-12]]
+
+[point.ss_m40C.lag]
+rbl_s = [0.0, 0.0]
+vref_s = [0.0, 0.0]
+
+[point.ss_m40C.kick]
+read1_mv = 0.0
+read0_mv = 0.0
 
 [point.tt_27C]
 process = "tt"
@@ -74,6 +83,7 @@ offset_sigma_mv = 5.0
 noise_mv = 0.3
 column_margin_mv = 210.0
 run = "tests, typical column"
+fit_supply_v = [0.9, 1.4]
 
 [point.tt_27C.fits]
 
@@ -116,10 +126,18 @@ gamma = 0.0
 vthermal = 0.03
 
 [point.tt_27C.window]
-read1_s = 5e-09
-read0_s = 5e-09
+read1_s = [5e-09, 5e-09]
+read0_s = [5e-09, 5e-09]
 
 [point.tt_27C.capacitance]
 drop_v = [0.0, 0.4, 0.8]
-rbl_f = [1e-13, 1e-13, 1e-13]
-vref_f = [1.4e-12, 1.4e-12, 1.4e-12]
+rbl_f = [[1e-13, 1e-13, 1e-13], [1e-13, 1e-13, 1e-13]]
+vref_f = [[1.4e-12, 1.4e-12, 1.4e-12], [1.4e-12, 1.4e-12, 1.4e-12]]
+
+[point.tt_27C.lag]
+rbl_s = [0.0, 0.0]
+vref_s = [0.0, 0.0]
+
+[point.tt_27C.kick]
+read1_mv = 0.0
+read0_mv = 0.0
