@@ -34,6 +34,9 @@ LOWEST_SHARE = 0.3
 # Supplies at which the window, C(V) and the input lag are fitted, besides the point's own
 FIT_SUPPLIES = (0.9, 1.32)
 
+# Largest distance below the supply at which the capacitance probe may find a node
+START_SHORTFALL = 0.05
+
 # Drops below the supply over which the input nodes' lag is taken
 LAG_DROPS = (0.1, 0.6)
 
@@ -138,7 +141,10 @@ def capacitance_table(time, node, supply, probe, leakage, start, drops):
     order = np.argsort(level)
     table = []
     for drop in drops:
-        window = np.abs(level[order] - drop) <= 0.03
+        # A weak precharge can leave the node a little down, so a drop above its first level takes C from there
+        if drop < level.min() - START_SHORTFALL:
+            raise ModelError(f"no samples near a drop of {drop:.2f} V (the node starts {level.min():.3f} V down)")
+        window = np.abs(level[order] - max(drop, level.min())) <= 0.03
         if np.count_nonzero(window) < 2:
             raise ModelError(f"no samples near a drop of {drop:.2f} V (the node starts {level.min():.3f} V down)")
         table.append(float(np.median(capacitance[order][window])))

@@ -277,6 +277,21 @@ def test_capacitance_adds_leakage_to_the_probe():
     assert table == pytest.approx([150e-15] * 2, rel=1e-3)
 
 
+def test_capacitance_of_a_node_that_starts_a_little_down():
+    # Precharge left the node 25 mV down: the drop of 0 takes C from where the node starts
+    time = np.linspace(0, 40e-9, 2001)
+    node = 1.175 - 2e-6 * time / 150e-15
+    table = model.capacitance_table(time, node, 1.2, 2e-6, lambda v: 0.0 * v, 0.0, [0.0, 0.1, 0.5])
+    assert table == pytest.approx([150e-15] * 3, rel=1e-3)
+
+
+def test_capacitance_of_a_node_that_starts_far_down_fails():
+    time = np.linspace(0, 40e-9, 2001)
+    node = 1.1 - 2e-6 * time / 150e-15
+    with pytest.raises(model.ModelError, match="no samples near a drop of 0.00 V"):
+        model.capacitance_table(time, node, 1.2, 2e-6, lambda v: 0.0 * v, 0.0, [0.0, 0.1, 0.5])
+
+
 def test_read_current_fit_recovers_known_parameters():
     truth = {"k": 2e-5, "vt": 0.45, "alpha": 1.6, "knee": 0.6, "lam": 0.05}
     rbl = np.tile(np.linspace(0, 1.4, 141), 26)
