@@ -122,16 +122,27 @@ crossings: build
 
 # Error-budget model
 # The model bench fits its blocks and runs the extracted column at each point;
-# the fits are gathered into the committed parameter file. The two extra points
-# are the crossings with rows of their own, and the margin command's example.
-# signoff sim exits 1 where the agreement row misses, which the crossings may;
-# collect fails on any point that left no fit.
-MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
-model: build
-	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model/corners
-	-signoff sim $(CONFIG) model --corner ss_cold --at vdd=1.08 --at temp=105 --out build/model/ss_hot
-	-signoff sim $(CONFIG) model --corner ff_hot --at vdd=1.32 --at temp=-40 --out build/model/ff_cold
-	$(PYTHON) -m ishmarg.model collect build/model/corners build/model/ss_hot build/model/ff_cold --expect 7 \
+# the fits are gathered into the committed parameter file. The two crossings
+# have agreement rows of their own. Each point is its own target with its own
+# --at, because signoff sim at a corner also runs every row's point, and the
+# bench has rows at both crossings; make -j 2 model runs two at a time.
+# signoff sim exits 1 where an agreement row misses; collect fails on any
+# point that left no fit.
+MODEL_POINTS := tt/tt/1.2/27 ss_cold/ss_cold/1.08/-40 ff_hot/ff_hot/1.32/105 sf_cold/sf_cold/1.08/-40 \
+	fs_hot/fs_hot/1.08/105 ss_hot/ss_cold/1.08/105 ff_cold/ff_hot/1.32/-40
+model_field = $(word $(2),$(subst /, ,$(1)))
+MODEL_RUNS := $(foreach point,$(MODEL_POINTS),$(call model_field,$(point),1))
+
+define model_point
+.PHONY: model-$(call model_field,$(1),1)
+model-$(call model_field,$(1),1): build
+	-signoff sim $$(CONFIG) model --corner $(call model_field,$(1),2) --at vdd=$(call model_field,$(1),3) \
+		--at temp=$(call model_field,$(1),4) -j 1 --out build/model/$(call model_field,$(1),1)
+endef
+$(foreach point,$(MODEL_POINTS),$(eval $(call model_point,$(point))))
+
+model: $(addprefix model-,$(MODEL_RUNS))
+	$(PYTHON) -m ishmarg.model collect $(addprefix build/model/,$(MODEL_RUNS)) --expect 7 \
 		--run "make model at commit $$(git rev-parse --short HEAD)"
 
 # Budget table at every fitted point, from the committed parameters

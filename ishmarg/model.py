@@ -37,8 +37,8 @@ FIT_SUPPLIES = (0.9, 1.32)
 # Largest distance below the supply at which the capacitance probe may find a node
 START_SHORTFALL = 0.05
 
-# Drops below the supply over which the input nodes' lag is taken
-LAG_DROPS = (0.1, 0.6)
+# Drop below the supply from which the input nodes' lag has settled in the capacitance run
+LAG_SETTLED = 0.1
 
 # Currents below this are taken as this in the leakage fits
 CURRENT_FLOOR = 1e-15
@@ -203,7 +203,7 @@ def at_supply(point, supply):
     return {
         "read1_s": scalar(window["read1_s"]), "read0_s": scalar(window["read0_s"]),
         "rbl_f": table(capacitance["rbl_f"]), "vref_f": table(capacitance["vref_f"]),
-        "rbl_lag_s": scalar(lag["rbl_s"]), "vref_lag_s": scalar(lag["vref_s"]),
+        "rbl_lag_s": table(lag["rbl_s"]), "vref_lag_s": table(lag["vref_s"]),
     }
 
 
@@ -243,8 +243,8 @@ def budget(point, supply):
     reference0 = drop_after(window0, supply, vref, replica, drops, floor)
 
     # Input nodes trail each node by its lag times its slope at isolation
-    def trail(drop, current, table, lag):
-        return lag * current(supply - drop) / float(np.interp(drop, drops, table))
+    def trail(drop, current, capacitance, lag):
+        return float(np.interp(drop, drops, lag)) * current(supply - drop) / float(np.interp(drop, drops, capacitance))
 
     lag1 = trail(reference1, replica, vref, fitted["vref_lag_s"]) - trail(leak1, rbl1, rbl, fitted["rbl_lag_s"])
     lag0 = trail(swing0, rbl0, rbl, fitted["rbl_lag_s"]) - trail(reference0, replica, vref, fitted["vref_lag_s"])
@@ -317,7 +317,7 @@ def check_point(name, point):
     if abs(supplies[0] - point["supply_min"]) > 1e-9 or abs(supplies[-1] - point["supply_max"]) > 1e-9:
         raise ModelError(f"point {name}: supply_min and supply_max are not the ends of fit_supply_v")
     count = len(supplies)
-    for group, key in (("window", "read1_s"), ("window", "read0_s"), ("lag", "rbl_s"), ("lag", "vref_s")):
+    for group, key in (("window", "read1_s"), ("window", "read0_s")):
         if not number_list(point[group][key], count):
             raise ModelError(f"point {name}: {group} {key} is not a list of {count} numbers, one a fitted supply")
     for key in ("read1_mv", "read0_mv"):
@@ -329,12 +329,12 @@ def check_point(name, point):
     drops = table["drop_v"]
     if not number_list(drops) or len(drops) < 2:
         raise ModelError(f"point {name}: capacitance drop_v is not a list of two or more drops")
-    for key in ("rbl_f", "vref_f"):
-        rows = table[key]
+    for group, key in (("capacitance", "rbl_f"), ("capacitance", "vref_f"), ("lag", "rbl_s"), ("lag", "vref_s")):
+        rows = point[group][key]
         if not isinstance(rows, list) or len(rows) != count or not all(number_list(row, len(drops)) for row in rows):
-            raise ModelError(f"point {name}: capacitance {key} is not {count} tables of {len(drops)} values")
-        if any(value <= 0 for row in rows for value in row):
-            raise ModelError(f"point {name}: a capacitance is not positive")
+            raise ModelError(f"point {name}: {group} {key} is not {count} tables of {len(drops)} values")
+    if any(value <= 0 for key in ("rbl_f", "vref_f") for row in table[key] for value in row):
+        raise ModelError(f"point {name}: a capacitance is not positive")
 
 
 def load_parameters(path=PARAMETERS):
@@ -421,16 +421,23 @@ def deck_param(deck, name):
     raise ModelError(f"deck has no .param {name}")
 
 
-def lag_time(time, node, follower, start, supply):
-    """Median delay of an input node behind a node falling at a steady rate, over the LAG_DROPS levels."""
+def lag_table(time, node, follower, start, supply, drops):
+    """Delay of an input node behind a node falling at a steady rate, at each drop below the supply.
+
+    The follower needs a few of its own time constants to settle after the probe starts, so drops
+    above LAG_SETTLED take the delay at LAG_SETTLED.
+    """
     keep = time >= start
     time, node, follower = time[keep], node[keep], follower[keep]
     slope = np.gradient(node, time)
     level = supply - node
-    inside = (level >= LAG_DROPS[0]) & (level <= LAG_DROPS[1]) & (slope < 0)
-    if np.count_nonzero(inside) < 5:
-        raise ModelError(f"too few samples between {LAG_DROPS[0]:.2f} and {LAG_DROPS[1]:.2f} V down to take the lag")
-    return float(np.median((follower[inside] - node[inside]) / -slope[inside]))
+    table = []
+    for drop in drops:
+        window = (np.abs(level - max(drop, LAG_SETTLED)) <= 0.03) & (slope < 0)
+        if np.count_nonzero(window) < 2:
+            raise ModelError(f"too few samples near a drop of {max(drop, LAG_SETTLED):.2f} V to take the lag")
+        table.append(float(np.median((follower[window] - node[window]) / -slope[window])))
+    return table
 
 
 def capacitance_fits(workdir, header, netlist, fits, supply, drops):
@@ -450,8 +457,8 @@ def capacitance_fits(workdir, header, netlist, fits, supply, drops):
                             start, drops)
     vref = capacitance_table(time, waves["v(xcol.vref)"], supply, deck_param(deck, "vref_probe"), vref_leakage,
                              start, drops)
-    lag = {"rbl_s": lag_time(time, waves["v(xcol.rbl)"], waves["v(xcol.xsa.inp)"], start, supply),
-           "vref_s": lag_time(time, waves["v(xcol.vref)"], waves["v(xcol.xsa.inn)"], start, supply)}
+    lag = {"rbl_s": lag_table(time, waves["v(xcol.rbl)"], waves["v(xcol.xsa.inp)"], start, supply, drops),
+           "vref_s": lag_table(time, waves["v(xcol.vref)"], waves["v(xcol.xsa.inn)"], start, supply, drops)}
     return rbl, vref, lag
 
 
@@ -596,8 +603,8 @@ def bench(_):
     print(f"window_read1_ns = {1e9 * window['read1_s'][own]:.4f}")
     print(f"c_rbl_ff = {1e15 * capacitance['rbl_f'][own][0]:.2f}")
     print(f"c_vref_ff = {1e15 * capacitance['vref_f'][own][0]:.2f}")
-    print(f"lag_rbl_ps = {1e12 * lag['rbl_s'][own]:.2f}")
-    print(f"lag_vref_ps = {1e12 * lag['vref_s'][own]:.2f}")
+    print(f"lag_rbl_ps = {1e12 * np.interp(LAG_SETTLED, drops, lag['rbl_s'][own]):.2f}")
+    print(f"lag_vref_ps = {1e12 * np.interp(LAG_SETTLED, drops, lag['vref_s'][own]):.2f}")
 
     # The column's own terms of the binding read beside the model's
     side = "read1" if measured["read1"]["dv"] <= measured["read0"]["dv"] else "read0"

@@ -84,10 +84,15 @@ def test_logic_runs_the_bench_without_a_corner():
 def test_model_runs_every_corner_and_gathers_the_fits():
     status, output = dry_run("model")
     assert status == 0, output
-    corners = [line for line in output.splitlines() if line.startswith("signoff sim") and " model " in line]
-    assert any("--corner tt,ss_cold,ff_hot,sf_cold,fs_hot" in line for line in corners)
-    assert any("--corner ss_cold --at vdd=1.08 --at temp=105" in line for line in corners)
+    runs = [line for line in output.splitlines() if line.startswith("signoff sim") and " model " in line]
+    assert len(runs) == 7, output
+    for point in ["--corner tt --at vdd=1.2 --at temp=27", "--corner ss_cold --at vdd=1.08 --at temp=-40",
+                  "--corner ff_hot --at vdd=1.32 --at temp=105", "--corner sf_cold --at vdd=1.08 --at temp=-40",
+                  "--corner fs_hot --at vdd=1.08 --at temp=105", "--corner ss_cold --at vdd=1.08 --at temp=105",
+                  "--corner ff_hot --at vdd=1.32 --at temp=-40"]:
+        assert any(point in line and "-j 1" in line for line in runs), point
     assert "ishmarg.model collect" in output
+    assert "--expect 7" in output
 
 
 def test_budget_reads_the_committed_parameters():

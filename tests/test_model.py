@@ -39,7 +39,7 @@ def column_point(c_rbl=100e-15, c_vref=None, replica_scale=1.0, offset=0.0, sigm
         },
         "window": {"read1_s": [WINDOW] * 2, "read0_s": [WINDOW] * 2},
         "capacitance": {"drop_v": drops, "rbl_f": [[c_rbl] * 3] * 2, "vref_f": [[c_vref] * 3] * 2},
-        "lag": {"rbl_s": [0.0, 0.0], "vref_s": [0.0, 0.0]},
+        "lag": {"rbl_s": [[0.0] * 3] * 2, "vref_s": [[0.0] * 3] * 2},
         "kick": {"read1_mv": 0.0, "read0_mv": 0.0},
     }
 
@@ -110,14 +110,14 @@ def test_own_supply_uses_its_own_fit():
     point["window"] = {"read1_s": [1e-9, WINDOW, 9e-9], "read0_s": [1e-9, WINDOW, 9e-9]}
     point["capacitance"]["rbl_f"] = [[100e-15] * 3] * 3
     point["capacitance"]["vref_f"] = [[1400e-15] * 3] * 3
-    point["lag"] = {"rbl_s": [0.0] * 3, "vref_s": [0.0] * 3}
+    point["lag"] = {"rbl_s": [[0.0] * 3] * 3, "vref_s": [[0.0] * 3] * 3}
     assert model.budget(point, SUPPLY)["swing0_mv"] == pytest.approx(500.0, rel=1e-4)
 
 
 def test_lag_takes_the_slope_times_the_delay():
     # RBL falls 100 mV/ns in a read of 0 and the input trails it by 10 ps: 1 mV lost there, none for a 1
     point = column_point()
-    point["lag"]["rbl_s"] = [10e-12, 10e-12]
+    point["lag"]["rbl_s"] = [[10e-12] * 3] * 2
     terms = model.budget(point, SUPPLY)
     assert terms["lag_mv"] == pytest.approx(1.0, rel=1e-3)
     assert terms["node_dv_mv"] == pytest.approx(250.0, rel=1e-4)
@@ -127,7 +127,7 @@ def test_lag_takes_the_slope_times_the_delay():
 def test_vref_lag_costs_the_read_of_one():
     # VREF falls 50 mV/ns and its input trails it by 40 ps: 2 mV lost for a 1, 2 mV gained for a 0
     point = column_point()
-    point["lag"]["vref_s"] = [40e-12, 40e-12]
+    point["lag"]["vref_s"] = [[40e-12] * 3] * 2
     terms = model.budget(point, SUPPLY)
     assert terms["lag_mv"] == pytest.approx(2.0, rel=1e-3)
     assert terms["dv_mv"] == pytest.approx(248.0, rel=1e-4)
@@ -142,18 +142,36 @@ def test_kick_takes_the_worse_read():
     assert terms["margin_mv"] == pytest.approx(247.0, rel=1e-4)
 
 
-def test_lag_time_of_a_known_ramp():
+def test_lag_table_of_a_known_ramp():
     time = np.linspace(0, 40e-9, 4001)
     node = 1.2 - 0.05e9 * time
     follower = node + 20e-12 * 0.05e9
-    assert model.lag_time(time, node, follower, 1e-9, 1.2) == pytest.approx(20e-12, rel=1e-6)
+    table = model.lag_table(time, node, follower, 1e-9, 1.2, [0.0, 0.1, 0.4])
+    assert table == pytest.approx([20e-12] * 3, rel=1e-6)
 
 
-def test_lag_time_of_a_node_that_does_not_fall_fails():
+def test_lag_table_follows_the_level():
+    # The delay grows from 10 ps at 0.1 V down to 50 ps at 0.5 V down; drops above 0.1 V take the settled 10 ps
+    time = np.linspace(0, 40e-9, 8001)
+    node = 1.2 - 0.05e9 * time
+    delay = 10e-12 + 100e-12 * np.clip(1.2 - node - 0.1, 0, None)
+    table = model.lag_table(time, node, node + delay * 0.05e9, 0.0, 1.2, [0.0, 0.1, 0.5])
+    assert table == pytest.approx([10e-12, 10e-12, 50e-12], rel=1e-2)
+
+
+def test_lag_table_of_a_node_that_does_not_fall_fails():
     time = np.linspace(0, 40e-9, 4001)
     node = np.full_like(time, 1.2)
     with pytest.raises(model.ModelError, match="too few samples"):
-        model.lag_time(time, node, node, 1e-9, 1.2)
+        model.lag_table(time, node, node, 1e-9, 1.2, [0.0, 0.1])
+
+
+def test_lag_is_read_at_the_node_level():
+    # RBL ends a read of 0 500 mV down, where its table gives 10 ps, against 90 ps at the top
+    point = column_point()
+    point["lag"]["rbl_s"] = [[90e-12, 10e-12, 10e-12]] * 2
+    point["capacitance"]["drop_v"] = [0.0, 0.5, 0.8]
+    assert model.budget(point, SUPPLY)["lag_mv"] == pytest.approx(1.0, rel=1e-3)
 
 
 def write_column_waves(path, tap_fall=45.5e-9, sense=46e-9):

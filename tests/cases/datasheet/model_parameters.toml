@@ -65,8 +65,8 @@ rbl_f = [[1.5e-13, 1.5e-13, 1.5e-13], [1.5e-13, 1.5e-13, 1.5e-13]]
 vref_f = [[2.1e-12, 2.1e-12, 2.1e-12], [2.1e-12, 2.1e-12, 2.1e-12]]
 
 [point.ss_m40C.lag]
-rbl_s = [0.0, 0.0]
-vref_s = [0.0, 0.0]
+rbl_s = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
+vref_s = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
 
 [point.ss_m40C.kick]
 read1_mv = 0.0
@@ -135,8 +135,8 @@ rbl_f = [[1e-13, 1e-13, 1e-13], [1e-13, 1e-13, 1e-13]]
 vref_f = [[1.4e-12, 1.4e-12, 1.4e-12], [1.4e-12, 1.4e-12, 1.4e-12]]
 
 [point.tt_27C.lag]
-rbl_s = [0.0, 0.0]
-vref_s = [0.0, 0.0]
+rbl_s = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
+vref_s = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
 
 [point.tt_27C.kick]
 read1_mv = 0.0

@@ -170,11 +170,14 @@ The parameters come from block benches at the same corner, run by the command be
 | Deck | Circuit | Parameter |
 |---|---|---|
 | benches/model_cells.sp | a data cell and both replica cells in every state, RBL swept 0 to 1.4 V at each supply from 0.9 to 1.4 V | read current (alpha-power law with a tanh knee) and leakage (subthreshold with drain lowering), fitted over the whole sweep |
-| benches/model_caps.sp | the idle column in the high phase of a read, a constant current drawn from RBL and from VREF | C(V) of RBL and VREF from the slope, every 50 mV down to 0.8 V below the supply |
+| benches/model_caps.sp | the idle column in the high phase of a read, a constant current drawn from RBL and from VREF | C(V) of RBL and VREF from the slope, every 50 mV down to 0.8 V below the supply, and the delay of the slice's input nodes behind each |
 | benches/model_window.sp | control, decoder, rows 0 and 1, the sense timer and 16 slices | T, the charge that a read takes from precharge release to isolation over its steady current |
+| benches/read_margin.sp | the worst-leakage column with the extracted slice | the isolation kick of a read of 1 and of 0, from the input nodes' difference as TAP falls through half the supply to that at SE |
 | benches/sa_offset.sp, benches/sa_noise.sp | the nominal slice | systematic offset, and noise with the sampled kT/C |
 
-The same bench then runs the read-margin column (benches/read_margin.sp, extracted slice) and prints model_margin_mv, column_margin_mv and margin_error_pct for row model_agreement. C and T are taken at the corner's own supply and held there when the model predicts against supply. The model does not carry the word line's coupling into RBL (about 8 mV up at the start of a read), the lag of the input nodes behind a falling VREF through the pass gates, or the kick that isolation gives each input node, so it reads high by 4 to 14 mV of difference.
+T, C(V) and the input lag are fitted at 0.9 V, at 1.32 V and at the point's own supply, each supply in a run folder of its own (supply_0.90V and so on), and are interpolated linearly in supply between them. The margin and sweep commands refuse a supply outside the fitted range. Each input node trails its node through the open pass gates, so the model takes the delay times each node's slope at the end of the window off the difference. The isolation kick comes from the column at the point's own supply and is held in mV at every other supply, which the margin command says.
+
+The same bench prints model_margin_mv, column_margin_mv and margin_error_pct for row model_agreement at the five corners, and for rows model_agreement_ss_hot and model_agreement_ff_cold at the two crossings. Beside them it prints the column's own split of the binding read (column_node_dv_mv on RBL and VREF at isolation, column_lag_mv, column_kick_mv) and the model's node difference and lag, so what the model still misses shows on the nodes. The word line's coupling into RBL at the start of a read is not carried.
 
 | Corner | Model margin (mV) | Column margin (mV) | Error (%) |
 |---|---|---|---|
@@ -191,7 +194,7 @@ python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105
 make budget
 ```
 
-print each term of the budget at one point, and the table at every fitted point. A process or temperature that was not fitted, or a supply outside 0.9 to 1.4 V, is an error, not an extrapolation. The planted fault tests/faults/bitcell_read_stack_long.patch draws the data cell's read stack at 2 um while the replica cells keep 1 um. It moves the model's read-current fit and takes the read margin at tt to -6.8 mV (read_margin at tt on the patched netlists).
+print each term of the budget at one point, and the table at every fitted point. A process or temperature that was not fitted, or a supply outside 0.9 to 1.32 V, is an error, not an extrapolation. The planted fault tests/faults/bitcell_read_stack_long.patch draws the data cell's read stack at 2 um while the replica cells keep 1 um. It moves the model's read-current fit and takes the read margin at tt to -6.8 mV (read_margin at tt on the patched netlists).
 
 ## Control logic in Icarus
 
