@@ -198,7 +198,7 @@ def at_supply(point, supply):
         return float(np.interp(supply, supplies, values))
 
     def table(rows):
-        return [float(value) for value in np.array([np.interp(supply, supplies, column) for column in zip(*rows)])]
+        return [float(np.interp(supply, supplies, column)) for column in zip(*rows)]
 
     return {
         "read1_s": scalar(window["read1_s"]), "read0_s": scalar(window["read0_s"]),
@@ -425,7 +425,7 @@ def lag_table(time, node, follower, start, supply, drops):
     """Delay of an input node behind a node falling at a steady rate, at each drop below the supply.
 
     The follower needs a few of its own time constants to settle after the probe starts, so drops
-    above LAG_SETTLED take the delay at LAG_SETTLED.
+    smaller than LAG_SETTLED take the delay at LAG_SETTLED.
     """
     keep = time >= start
     time, node, follower = time[keep], node[keep], follower[keep]
