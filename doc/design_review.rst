@@ -236,8 +236,8 @@ Review of the drawn slice
    * - R9
      - The model's supply sweep reported a healthy margin at 0.9 V, where the column barely reads, because the window and C(V) fitted at the corner's own supply were reused at every supply
      - high
-     - Not yet carried: the window and the node capacitances are still fitted at the corner's own supply, and signoff/pending lists the supply fit and the agreement rows at the two crossings
-     - model at the five corners (agreement 7.65 to 12.42% on the lean slice, make model); the margin command at 0.9 V is not yet held to the column
+     - The window, C(V) of RBL and VREF and the input nodes' lag are fitted at 0.9 V, 1.32 V and the point's own supply and interpolated, and the margin and sweep commands refuse any other supply. The lag (a table against drop from the capacitance bench) and the isolation kick (from the extracted column) are terms of the budget. Rows model_agreement_ss_hot and model_agreement_ff_cold hold the crossings.
+     - model at tt 2.70%, ss_cold 0.98%, ff_hot 4.02%, sf_cold 2.37%, fs_hot 4.84%, ss, 1.08 V, 105 C 3.92% (36.52 against 35.14 mV) and ff, 1.32 V, -40 C 3.15% (make -j 2 model at 4e06428, one run a point). At ss, 0.9 V, -40 C the margin command gives 58.08 mV of difference against 43.00 mV on the column (read_margin there, one run, stopped in its offset search), because the low phase leaves the input nodes 43 to 139 mV down at that supply, and signoff/pending lists it.
    * - R10
      - No sizing or floorplan of a slice that makes its own timing reaches the read energy row (18.02 pJ, 9.91 pJ of it in the slices' own timing gates and wiring)
      - high

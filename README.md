@@ -54,7 +54,8 @@ The project's own rows come from the design review and the crossings.
 | Read margin at ss, 1.08 V, 105 C | at least 30 mV | 35.14 mV | read_margin |
 | Read margin at ff, 1.32 V, -40 C | at least 30 mV | 248.6 mV | read_margin |
 | Reads of a 1 and a 0 with CLK held high 12 ns | 0 errors at ff, 105 C and -40 C | 0 errors at both | long_high (VREF 0.646 V at -40 C) |
-| Model read margin against the extracted column | at most 15% at every corner | tt 7.79, ss_cold 8.61, ff_hot 7.65, sf_cold 7.72, fs_hot 12.42% | model at each corner (make model) |
+| Model read margin against the extracted column | at most 15% at every corner | tt 2.70, ss_cold 0.98, ff_hot 4.02, sf_cold 2.37, fs_hot 4.84% | model at each corner (make -j 2 model at 4e06428) |
+| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 3.92 and 3.15% | model (make -j 2 model at 4e06428) |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | logic |
 | Worst setup and hold slack, slow and fast, 5% derate; routing violations | at least 0 ns; 0 | setup 0.0665 ns, hold 0.0378 ns, 0 violations | flow |
 | SE pulses in each measured read | exactly 1 | 1 at every corner | read_margin at each corner |
@@ -126,7 +127,7 @@ These parts are built:
 - the datasheet generator (`make datasheet`)
 - five planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row), a data-cell read stack drawn at twice the replica cells' length (4.4 um) (caught by the read-margin row, and moving the model's read-current fit), WD flip-flops without their reset (caught by the reset test) and an input-pair finger wired to the other input in the layout (caught by LVS)
 
-These parts are not finished, and each is listed in `signoff/pending`: the access and read energy rows miss, the model's window and node capacitances are fitted at each point's own supply only, and the whole CI's CPU time on the lean slice is not yet measured.
+These parts are not finished, and each is listed in `signoff/pending`: the access and read energy rows miss, the model reads high at 0.9 V where the low phase no longer restores the input nodes, and the whole CI's CPU time on the lean slice is not yet measured.
 
 ## Sense timer
 
@@ -179,15 +180,17 @@ T, C(V) and the input lag are fitted at 0.9 V, at 1.32 V and at the point's own 
 
 The same bench prints model_margin_mv, column_margin_mv and margin_error_pct for row model_agreement at the five corners, and for rows model_agreement_ss_hot and model_agreement_ff_cold at the two crossings. Beside them it prints the column's own split of the binding read (column_node_dv_mv on RBL and VREF at isolation, column_lag_mv, column_kick_mv) and the model's node difference and lag, so what the model still misses shows on the nodes. The word line's coupling into RBL at the start of a read is not carried.
 
-| Corner | Model margin (mV) | Column margin (mV) | Error (%) |
+| Point | Model margin (mV) | Column margin (mV) | Error (%) |
 |---|---|---|---|
-| tt | 123.56 | 114.63 | 7.79 |
-| ss_cold | 85.28 | 78.52 | 8.61 |
-| ff_hot | 135.36 | 125.74 | 7.65 |
-| sf_cold | 106.09 | 98.49 | 7.72 |
-| fs_hot | 68.70 | 61.11 | 12.42 |
+| tt | 117.73 | 114.63 | 2.70 |
+| ss_cold | 79.29 | 78.52 | 0.98 |
+| ff_hot | 130.79 | 125.74 | 4.02 |
+| sf_cold | 100.83 | 98.49 | 2.37 |
+| fs_hot | 64.07 | 61.11 | 4.84 |
+| ss, 1.08 V, 105 C | 36.52 | 35.14 | 3.92 |
+| ff, 1.32 V, -40 C | 256.43 | 248.60 | 3.15 |
 
-These come from `make model` on the lean slice with the sense timer. `make model` runs the bench at the five corners and at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C, and gathers the fits into ishmarg/model_parameters.toml, which says what made it. From that file:
+These come from `make -j 2 model` at commit 4e06428 on the lean slice with the sense timer, one run a point of 298 to 384 CPU-seconds. `make model` runs the bench at the five corners and at the two crossings, each point a target of its own (model-tt, model-ss_hot and so on), and gathers the fits into ishmarg/model_parameters.toml, which says what made it. The model is still high at 0.9 V (58.08 mV of difference at ss, 0.9 V, -40 C against 43.00 mV on the column), where the low phase leaves the input nodes well below the supply. From that file:
 
 ```
 python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105
@@ -285,7 +288,7 @@ The specification's commands run as written. `CORNER` takes a process (tt, ss, f
 | `make sa-offset SEED=7` | the offset of the one mismatch draw of the slice that the seed chooses |
 | `make layout` | draws the slice into build/layout/ and writes doc/ishmarg_sa_slice.png |
 | `make pex-read CORNER=ff TEMP=105` | read margin on the extracted slice at one point |
-| `make model` | the model bench at every corner and two crossings, gathered into ishmarg/model_parameters.toml (about 25 CPU-minutes) |
+| `make -j 2 model` | the model bench at every corner and the two crossings, two at a time, gathered into ishmarg/model_parameters.toml (about 41 CPU-minutes) |
 | `make budget` | the budget table at every fitted point, from the committed parameters |
 | `python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105` | each term of the budget, the margin and the failure probability at one point |
 | `make datasheet DATASHEET_RUN="whole .ci/run of commit abc1234"` | runs standby at ff_hot and fs_hot and one read at ss_cold into build/datasheet/, then writes doc/datasheet.md and its plots from the sign-off runs in build/signoff/ and the model's parameters (outside CI; doc/datasheet.md is made from the whole .ci/run of commit 47ad548) |

@@ -168,3 +168,27 @@ On the lean slice the planted read-stack fault (data cell at twice the replica c
 ## Standby at ff_hot stopped
 
 The standby bench at ff_hot stopped at 0.6 ns with "Timestep too small" (2.5e-21 s) at node CLK, during the supply ramp (standby at ff_hot for the datasheet, outside CI). With reltol 5e-4 it ran through, giving 9.05 uA, and at tt it gave 118.11 nA against 118.08 nA with 1e-3 (standby at each corner, one run each).
+
+## Model fitted over supply, with the input lag and the isolation kick
+
+The model took its window and node capacitances at each point's own supply and held them at every other supply, so its sweep reported margin where the column barely reads. It now fits the window, C(V) of RBL and VREF, and the input nodes' lag at 0.9 V, at 1.32 V and at the point's own supply, interpolates between them, and refuses any supply outside that range.
+
+The lag is the delay of each slice input node behind its node through the open pass gates, taken from the capacitance bench as the input node's distance from the node over the node's slope. It is a table against drop because it grows as the node falls into the range where neither pass device is strongly on. At tt it is 181 ps 0.1 V down and 309 ps 0.35 V down at 1.2 V, and 322 and 851 ps at 0.9 V. A single median over 0.1 to 0.6 V down (305 ps at tt, 505 ps at ss_cold) took 10.3 and 12.8 mV off the difference where the column loses 6.8 and 7.4 mV, and turned the model low by 5 mV at ss_cold (model at tt and ss_cold, one run each at commit 935feaf). The isolation kick is measured on the extracted column from the difference at the input nodes as TAP falls through half the supply to the difference at SE. It is small and favourable at every point run (-0.7 to -1.2 mV), and is held at every supply.
+
+Each point below is one run of the model bench (make -j 2 model, one target a point, at commit 4e06428). The binding read is the read of 1 at every point.
+
+| Point | Column on RBL and VREF at isolation (mV) | Model on the nodes (mV) | Column lag (mV) | Model lag (mV) | Column kick (mV) | Model margin (mV) | Column margin (mV) | Error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 151.05 | 154.02 | 6.77 | 6.64 | -0.98 | 117.73 | 114.63 | 2.70 |
+| ss_cold | 114.97 | 115.27 | 7.44 | 6.98 | -1.16 | 79.29 | 78.52 | 0.98 |
+| ff_hot | 161.33 | 166.77 | 4.70 | 5.07 | -0.68 | 130.79 | 125.74 | 4.02 |
+| sf_cold | 133.81 | 136.13 | 5.96 | 5.95 | -0.81 | 100.83 | 98.49 | 2.37 |
+| fs_hot | 96.99 | 99.64 | 5.85 | 5.55 | -1.12 | 64.07 | 61.11 | 4.84 |
+| ss, 1.08 V, 105 C | 69.78 | 71.62 | 4.18 | 4.64 | -0.69 | 36.52 | 35.14 | 3.92 |
+| ff, 1.32 V, -40 C | 288.37 | 295.34 | 10.38 | 9.51 | -1.19 | 256.43 | 248.60 | 3.15 |
+
+What remains is on the nodes, 0.3 to 7 mV high. The word line's coupling into RBL at the start of a read is still not carried, and the read-current fits, good to 2 to 3%, leave an error of that size.
+
+The bench now runs the capacitance and window decks three times (twice where the point's own supply is 1.32 V). The window deck reads the second read after CE instead of the fourth and sixth, which halves its time (51 against 98 CPU-seconds, and 4.5795 against 4.5832 ns, at tt), but a point still takes 298 to 384 CPU-seconds (377 at tt), against 273 CPU-seconds at tt before the change (model at tt, one run at commit 1b6e3c2). The seven points took 41.0 CPU-minutes. With the two crossing rows CI runs the bench at seven points instead of five.
+
+At 0.9 V the model is still high. At ss, 0.9 V, -40 C the margin command gives 58.08 mV of difference at sense time and 27.92 mV of margin, and the column gives 43.00 mV for the read of 0 and 45.47 mV for the read of 1 after a 0, with no wrong read (read_margin at ss_cold, 0.9 V, -40 C, one run of 112 CPU-seconds). That bench then stopped in its offset search ("Q unresolved at 0.741 V"), so it printed no margin. Less the offset and noise terms of the model's point (30.16 mV), the column's difference would leave about 12.8 mV. The cause is the low phase at that supply. At the rising edge RBL and VREF are 9 to 16 mV below the supply and the slice input nodes 43 to 139 mV below, so every read starts with charge shared from the input nodes, and a read of 1 after a 1 gives 71.84 mV against 45.47 mV after a 0. The model starts each node at the supply and does not carry this, so signoff/pending lists it. The column bench at ss, 0.9 V, 27 C was not run, because no point is fitted at that temperature.
