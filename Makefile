@@ -127,7 +127,9 @@ crossings: build
 # --at, because signoff sim at a corner also runs every row's point, and the
 # bench has rows at both crossings; make -j 2 model runs two at a time.
 # signoff sim exits 1 where an agreement row misses; collect fails on any
-# point that left no fit.
+# point that left no fit. ISHMARG_MODEL_SUPPLY_RANGE=1 makes the bench fit the
+# window and C(V) at 0.9 V and 1.32 V as well as the point's own supply; in CI
+# it fits the own supply only, which is all that the agreement rows use.
 MODEL_POINTS := tt/tt/1.2/27 ss_cold/ss_cold/1.08/-40 ff_hot/ff_hot/1.32/105 sf_cold/sf_cold/1.08/-40 \
 	fs_hot/fs_hot/1.08/105 ss_hot/ss_cold/1.08/105 ff_cold/ff_hot/1.32/-40
 model_field = $(word $(2),$(subst /, ,$(1)))
@@ -136,7 +138,7 @@ MODEL_RUNS := $(foreach point,$(MODEL_POINTS),$(call model_field,$(point),1))
 define model_point
 .PHONY: model-$(call model_field,$(1),1)
 model-$(call model_field,$(1),1): build
-	-signoff sim $$(CONFIG) model --corner $(call model_field,$(1),2) --at vdd=$(call model_field,$(1),3) \
+	-ISHMARG_MODEL_SUPPLY_RANGE=1 signoff sim $$(CONFIG) model --corner $(call model_field,$(1),2) --at vdd=$(call model_field,$(1),3) \
 		--at temp=$(call model_field,$(1),4) -j 1 --out build/model/$(call model_field,$(1),1)
 endef
 $(foreach point,$(MODEL_POINTS),$(eval $(call model_point,$(point))))

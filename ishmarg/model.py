@@ -33,6 +33,7 @@ LOWEST_SHARE = 0.3
 
 # Supplies at which the window, C(V) and the input lag are fitted, besides the point's own
 FIT_SUPPLIES = (0.9, 1.32)
+RANGE_VARIABLE = "ISHMARG_MODEL_SUPPLY_RANGE"
 
 # Largest distance below the supply at which the capacitance probe may find a node
 START_SHORTFALL = 0.05
@@ -548,7 +549,12 @@ def bench(_):
     header, netlist = environment["header"], environment["netlist"]
     supply = float(environment["vdd"])
     drops = np.round(np.arange(0.0, 0.801, 0.05), 3)
-    supplies = sorted({round(value, 4) for value in (*FIT_SUPPLIES, supply)})
+    # Fit over the supply range for make model; the agreement row needs only the point's own supply
+    if os.environ.get(RANGE_VARIABLE) == "1":
+        supplies = sorted({round(value, 4) for value in (*FIT_SUPPLIES, supply)})
+    else:
+        supplies = [supply]
+    print(f"model: fitting the window and C(V) at {', '.join(f'{value:g}' for value in supplies)} V", flush=True)
 
     try:
         # Block benches
