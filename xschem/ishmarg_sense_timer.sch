@@ -116,13 +116,13 @@ C {lab_pin.sym} 380 350 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 320 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {minimum stack} 300 365 0 0 0.2 0.2 {}
 T {Window, W = not (CLK or ENB)} -900 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 700 0 0 {name=MWP1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 700 0 0 {name=MWP1 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -880 670 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -920 700 0 0 {name=l66 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -880 730 0 1 {name=l67 sig_type=std_logic lab=WM}
 C {lab_pin.sym} -880 700 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {stack, W rises on the falling edge} -960 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -480 700 0 0 {name=MWP2 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -480 700 0 0 {name=MWP2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 670 0 1 {name=l69 sig_type=std_logic lab=WM}
 C {lab_pin.sym} -500 700 0 0 {name=l70 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -460 730 0 1 {name=l71 sig_type=std_logic lab=W}
@@ -153,24 +153,24 @@ C {lab_pin.sym} -500 1080 0 0 {name=l86 sig_type=std_logic lab=BITB}
 C {lab_pin.sym} -460 1110 0 1 {name=l87 sig_type=std_logic lab=SEB}
 C {lab_pin.sym} -460 1080 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {ends SE as the bit sets, skips W} -540 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 1080 0 0 {name=MSBN1 l=0.13u w=2.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 1080 0 0 {name=MSBN1 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 1050 0 1 {name=l89 sig_type=std_logic lab=SEB}
 C {lab_pin.sym} -80 1080 0 0 {name=l90 sig_type=std_logic lab=W}
 C {lab_pin.sym} -40 1110 0 1 {name=l91 sig_type=std_logic lab=SBM}
 C {lab_pin.sym} -40 1080 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {stack, SEB falls fast} -120 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1080 0 0 {name=MSBN2 l=0.13u w=2.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1080 0 0 {name=MSBN2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1050 0 1 {name=l93 sig_type=std_logic lab=SBM}
 C {lab_pin.sym} 340 1080 0 0 {name=l94 sig_type=std_logic lab=BITB}
 C {lab_pin.sym} 380 1110 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 1080 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {stack, BITB static at the falling edge} 300 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1080 0 0 {name=MSEP l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1080 0 0 {name=MSEP l=0.13u w=10u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1050 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 1080 0 0 {name=l98 sig_type=std_logic lab=SEB}
 C {lab_pin.sym} 800 1110 0 1 {name=l99 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 800 1080 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {SE line, 115 fF, 0.35 ns at ss_cold} 720 1125 0 0 0.2 0.2 {}
+T {SE line, 0.26 ns from CLK at ss_cold} 720 1125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1080 0 0 {name=MSEN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1050 0 1 {name=l101 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 1180 1080 0 0 {name=l102 sig_type=std_logic lab=SEB}
@@ -214,12 +214,12 @@ C {lab_pin.sym} 340 1680 0 0 {name=l126 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 380 1710 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 1680 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {holds TAP low while SE falls} 300 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1680 0 0 {name=MIP1 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1680 0 0 {name=MIP1 l=0.13u w=14u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1650 0 1 {name=l129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 1680 0 0 {name=l130 sig_type=std_logic lab=SEB}
 C {lab_pin.sym} 800 1710 0 1 {name=l131 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 800 1680 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {TAPB line, 75 fF, rises with SE} 720 1725 0 0 0.2 0.2 {}
+T {TAPB line, gates the slices' tails, as strong as SE} 720 1725 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1680 0 0 {name=MIP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1650 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1680 0 0 {name=l134 sig_type=std_logic lab=SEI}
