@@ -23,21 +23,21 @@ set devices {
     MLNN    n 4    0.3  2  OUTP  OUTN  XN
     MLPP    p 2    0.2  1  OUTN  OUTP  VDD
     MLPN    p 2    0.2  1  OUTP  OUTN  VDD
-    MTAIL   n 2.5  0.13 2  TAIL  SE    TAILM
-    MTAILB  n 2.5  0.13 2  TAILM TAPB  VSS
+    MTAIL   n 3.6  0.13 2  TAIL  SE    TAILM
+    MTAILB  n 3.6  0.13 2  TAILM TAPB  VSS
     MRON    p 0.15 0.13 1  OUTN  SE    VDD
     MROP    p 0.15 0.13 1  OUTP  SE    VDD
     MRXP    p 0.15 0.13 1  XP    SE    VDD
     MRXN    p 0.15 0.13 1  XN    SE    VDD
     MDONE1  n 0.5  0.13 1  DONE  OUTP  DONEM
     MDONE2  n 0.5  0.13 1  DONEM OUTN  VSS
-    MBN1P   p 1    0.13 1  DN    OUTN  VDD
-    MBN1N   n 0.3  0.13 1  DN    OUTN  VSS
-    MBP1P   p 1    0.13 1  DP    OUTP  VDD
-    MBP1N   n 0.3  0.13 1  DP    OUTP  VSS
+    MBN1P   p 1.5  0.13 1  DN    OUTN  VDD
+    MBN1N   n 0.45 0.13 1  DN    OUTN  VSS
+    MBP1P   p 1.5  0.13 1  DP    OUTP  VDD
+    MBP1N   n 0.45 0.13 1  DP    OUTP  VSS
     MDBP    p 0.3  0.13 1  DNB   DN    VDD
-    MDBN    n 1    0.13 1  DNB   DN    VSS
-    MQP     p 2    0.13 2  Q     DNB   VDD
+    MDBN    n 2    0.13 2  DNB   DN    VSS
+    MQP     p 3    0.13 3  Q     DNB   VDD
     MQN     n 1    0.13 1  Q     DP    VSS
     MKP1    p 0.3  0.13 1  QK    Q     VDD
     MKN1    n 0.3  0.13 1  QK    Q     VSS
@@ -55,7 +55,7 @@ set devices {
 set rows {
     BOTTOM  n  {}
     KEEPN   n  {{MKN1 0.55 0} {MKN2 + 1} {MDBN + 1} {MQN + 0}}
-    QP      p  {{MKP2 0.55 0} {MKP1 + 0} {MDBP + 0} {MQP + 1}}
+    QP      p  {{MKP2 0.55 0} {{MKP1 MDBP} + 0} {MQP + 1}}
     DRIVEN  n  {{MBN1N 0.55 0} {{MDONE1 MDONE2} C 0} {MBP1N =MBN1N 1}}
     DRIVEP  p  {{MLPP 0.55 0} {MBN1P + 0} {MBP1P =MBN1P 1} {MLPN =MLPP 1}}
     LATCHN  n  {{MLNP 0.80 1} {MLNN =MLNP 1}}

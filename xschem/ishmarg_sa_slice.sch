@@ -98,13 +98,13 @@ C {lab_pin.sym} 1180 -240 0 0 {name=l50 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1220 -210 0 1 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1220 -240 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {ends the common-mode dip} 1140 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -20 0 0 {name=MTAIL l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -20 0 0 {name=MTAIL l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -50 0 1 {name=l53 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -920 -20 0 0 {name=l54 sig_type=std_logic lab=SE}
 C {lab_pin.sym} -880 10 0 1 {name=l55 sig_type=std_logic lab=TAILM}
 C {lab_pin.sym} -880 -20 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {speed against offset and SE load} -960 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 -20 0 0 {name=MTAILB l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 -20 0 0 {name=MTAILB l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 -50 0 1 {name=l57 sig_type=std_logic lab=TAILM}
 C {lab_pin.sym} -500 -20 0 0 {name=l58 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} -460 10 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -148,25 +148,25 @@ C {lab_pin.sym} -460 390 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 360 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {holds DONE against the pull-up} -540 405 0 0 0.2 0.2 {}
 T {Output inverters and Q driver} -900 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 740 0 0 {name=MBN1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 740 0 0 {name=MBN1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -880 710 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -920 740 0 0 {name=l86 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -880 770 0 1 {name=l87 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -880 740 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {trips near half supply, below the dip} -960 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 740 0 0 {name=MBN1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 740 0 0 {name=MBN1N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 710 0 1 {name=l89 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -500 740 0 0 {name=l90 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -460 770 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 740 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {trips near half supply, below the dip} -540 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 740 0 0 {name=MBP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 740 0 0 {name=MBP1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 710 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 740 0 0 {name=l94 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -40 770 0 1 {name=l95 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -40 740 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {as the OUTN side} -120 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 740 0 0 {name=MBP1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 740 0 0 {name=MBP1N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 710 0 1 {name=l97 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 340 740 0 0 {name=l98 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 770 0 1 {name=l99 sig_type=std_logic lab=VSS}
@@ -178,13 +178,13 @@ C {lab_pin.sym} 760 740 0 0 {name=l102 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 800 770 0 1 {name=l103 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 800 740 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {rises only at reset} 720 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MDBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MDBN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 710 0 1 {name=l105 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 1180 740 0 0 {name=l106 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1220 770 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 740 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {DNB falls in the access path} 1140 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 960 0 0 {name=MQP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 960 0 0 {name=MQP l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -880 930 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -920 960 0 0 {name=l110 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} -880 990 0 1 {name=l111 sig_type=std_logic lab=Q}
