@@ -168,3 +168,34 @@ On the lean slice the planted read-stack fault (data cell at twice the replica c
 ## Standby at ff_hot stopped
 
 The standby bench at ff_hot stopped at 0.6 ns with "Timestep too small" (2.5e-21 s) at node CLK, during the supply ramp (standby at ff_hot for the datasheet, outside CI). With reltol 5e-4 it ran through, giving 9.05 uA, and at tt it gave 118.11 nA against 118.08 nA with 1e-3 (standby at each corner, one run each).
+
+## Access on the lean slice, third attempt
+
+The tail was not starved by its own 11 fF but by TAPB. On the extracted lines TAPB, driven by a 3.5 um PMOS in the timer, crossed half supply 0.12 ns after SE and reached 0.9 V 0.26 ns after SE did at ss_cold, and it stood at 0.52 V when SE was at 0.98 V. The series tail device gated by TAPB set the start of the StrongARM's evaluation. The wiring's cost was split in a bench of the sense timer with 16 extracted slices (not one of the project's benches), which gave 1.320 ns for the three parts against 1.329 ns in the access bench. Taking single nets' wiring out of that extraction saved 137 ps for DN, DP, DNB, Q and QK, 113 ps for OUTP and OUTN, 92 ps for XP and XN and 13 ps for TAIL and TAILM. Tail devices of twice the width saved 75 ps in the same bench, and a TAPB driver of twice the width 160 ps.
+
+The fix is in the timer and in device sizes that fit the drawn rows:
+
+| Device | Was | Now |
+|---|---|---|
+| MIP1, TAPB pull-up (timer) | 3.5 um | 14 um |
+| MSBN1 and MSBN2, SEB stack (timer) | 2.2 um | 6 um |
+| MWP1 and MWP2, W pull-up (timer) | 2.5 um | 4 um |
+| MSEP, SE pull-up (timer) | 7 um | 10 um |
+| MTAIL and MTAILB | 2.5 um | 3.6 um |
+| MBN1P and MBP1P, MBN1N and MBP1N | 1 and 0.3 um | 1.5 and 0.45 um |
+| MDBN | 1 um | 2 um |
+| MQP | 2 um | 3 um |
+
+The longer tail fingers make the slice 49.78 um tall. MKP1 and MDBP now share one diffusion strip, so that MQP's third finger fits its row.
+
+Access at ss_cold is then 5.862 ns on the extracted slice and 5.650 ns on the schematic (access at ss_cold, one run each). On the extracted slice CLK to SE takes 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and the parts are 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns). The other figures that the change moves were each run once on the extracted slice:
+
+| Figure | Before | Now | Run |
+|---|---|---|---|
+| Offset sigma at tt, 40 samples | 4.05 mV | 4.57 mV (mean -0.88 mV) | the slice's own sign-off run |
+| Read margin at ss, 1.08 V, 105 C | 35.14 mV | 32.07 mV | read_margin at that point |
+| Read energy at tt | 5.80 pJ | 6.08 pJ | energy at tt |
+
+The read takes 0.14 pJ more in the timer (1.11 pJ), 0.07 pJ more in the StrongARMs (2.13 pJ) and 0.07 pJ more in the output stage (0.83 pJ).
+
+A 2 um PMOS in the output inverters was about 25 ps faster than the 1.5 um one but was not kept. Their trip point sits above the dip of the winning output, so with 5 mV of input at tt a read of 0 after a 0 pushed Q up to 0.79 V (0.51 V with a 2/0.6 um inverter), against 24 mV with the 1/0.3 um inverters and 28 mV with 1.5/0.45 um (the timer bench above with Q watched through repeated reads, one run each). With the final sizes Q rises by 28 mV in that read of 0 and dips to 1.07 V in a read of 1 after a 1, against 1.14 V before.
