@@ -192,3 +192,34 @@ What remains is on the nodes, 0.3 to 7 mV high. The word line's coupling into RB
 The bench now runs the capacitance and window decks three times (twice where the point's own supply is 1.32 V). The window deck reads the second read after CE instead of the fourth and sixth, which halves its time (51 against 98 CPU-seconds, and 4.5795 against 4.5832 ns, at tt), but a point still takes 298 to 384 CPU-seconds (377 at tt), against 273 CPU-seconds at tt before the change (model at tt, one run at commit 1b6e3c2). The seven points took 41.0 CPU-minutes. With the two crossing rows CI runs the bench at seven points instead of five.
 
 At 0.9 V the model is still high. At ss, 0.9 V, -40 C the margin command gives 58.08 mV of difference at sense time and 27.92 mV of margin, and the column gives 43.00 mV for the read of 0 and 45.47 mV for the read of 1 after a 0, with no wrong read (read_margin at ss_cold, 0.9 V, -40 C, one run of 112 CPU-seconds). That bench then stopped in its offset search ("Q unresolved at 0.741 V"), so it printed no margin. Less the offset and noise terms of the model's point (30.16 mV), the column's difference would leave about 12.8 mV. The cause is the low phase at that supply. At the rising edge RBL and VREF are 9 to 16 mV below the supply and the slice input nodes 43 to 139 mV below, so every read starts with charge shared from the input nodes, and a read of 1 after a 1 gives 71.84 mV against 45.47 mV after a 0. The model starts each node at the supply and does not carry this, so signoff/pending lists it. The column bench at ss, 0.9 V, 27 C was not run, because no point is fitted at that temperature.
+
+## Access on the lean slice, third attempt
+
+The tail was not starved by its own 11 fF but by TAPB. On the extracted lines TAPB, driven by a 3.5 um PMOS in the timer, crossed half supply 0.12 ns after SE and reached 0.9 V 0.26 ns after SE did at ss_cold, and it stood at 0.52 V when SE was at 0.98 V. The series tail device gated by TAPB set the start of the StrongARM's evaluation. The wiring's cost was split in a bench of the sense timer with 16 extracted slices (not one of the project's benches), which gave 1.320 ns for the three parts against 1.329 ns in the access bench. Taking single nets' wiring out of that extraction saved 137 ps for DN, DP, DNB, Q and QK, 113 ps for OUTP and OUTN, 92 ps for XP and XN and 13 ps for TAIL and TAILM. Tail devices of twice the width saved 75 ps in the same bench, and a TAPB driver of twice the width 160 ps.
+
+The fix is in the timer and in device sizes that fit the drawn rows:
+
+| Device | Was | Now |
+|---|---|---|
+| MIP1, TAPB pull-up (timer) | 3.5 um | 14 um |
+| MSBN1 and MSBN2, SEB stack (timer) | 2.2 um | 6 um |
+| MWP1 and MWP2, W pull-up (timer) | 2.5 um | 4 um |
+| MSEP, SE pull-up (timer) | 7 um | 10 um |
+| MTAIL and MTAILB | 2.5 um | 3.6 um |
+| MBN1P and MBP1P, MBN1N and MBP1N | 1 and 0.3 um | 1.5 and 0.45 um |
+| MDBN | 1 um | 2 um |
+| MQP | 2 um | 3 um |
+
+The longer tail fingers make the slice 49.78 um tall. MKP1 and MDBP now share one diffusion strip, so that MQP's third finger fits its row.
+
+Access at ss_cold is then 5.862 ns on the extracted slice and 5.650 ns on the schematic (access at ss_cold, one run each). On the extracted slice CLK to SE takes 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and the parts are 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns). The other figures that the change moves were each run once on the extracted slice:
+
+| Figure | Before | Now | Run |
+|---|---|---|---|
+| Offset sigma at tt, 40 samples | 4.05 mV | 4.57 mV (mean -0.88 mV) | the slice's own sign-off run |
+| Read margin at ss, 1.08 V, 105 C | 35.14 mV | 32.07 mV | read_margin at that point |
+| Read energy at tt | 5.80 pJ | 6.08 pJ | energy at tt |
+
+The read takes 0.14 pJ more in the timer (1.11 pJ), 0.07 pJ more in the StrongARMs (2.13 pJ) and 0.07 pJ more in the output stage (0.83 pJ).
+
+A 2 um PMOS in the output inverters was about 25 ps faster than the 1.5 um one but was not kept. Their trip point sits above the dip of the winning output, so with 5 mV of input at tt a read of 0 after a 0 pushed Q up to 0.79 V (0.51 V with a 2/0.6 um inverter), against 24 mV with the 1/0.3 um inverters and 28 mV with 1.5/0.45 um (the timer bench above with Q watched through repeated reads, one run each). With the final sizes Q rises by 28 mV in that read of 0 and dips to 1.07 V in a read of 1 after a 1, against 1.14 V before.
