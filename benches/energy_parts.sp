@@ -7,7 +7,7 @@ ishmarg read energy by part
 .include $ROOT/benches/stim/energy.inc
 
 * The solver settings are those of the single-supply deck, so that the two runs agree.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3
+.option klu reltol=1e-3 rshunt=1e12 trtol=3 vntol=1e-4
 
 * one copy of the supply source a part
 * The macro with a supply a part is written from the assembled netlists by ishmarg.energy.

@@ -4,7 +4,9 @@ ishmarg read with the longest CLK high time
 .include $ROOT/spice/ishmarg_rowdec.spice
 .include $ROOT/spice/ishmarg_column.spice
 
-.option klu reltol=1e-3
+* vntol 1e-4 as in the patterns bench, where it took 5% fewer Newton iterations and
+* moved levels by under 0.02 mV.
+.option klu reltol=1e-3 vntol=1e-4
 
 * longest high phase of a read that the datasheet states
 .param high_time=12n

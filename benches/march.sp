@@ -14,7 +14,10 @@ ishmarg marching ones
 * Trapezoidal integration took a quarter less CPU than gear on the access bench at tt
 * and moved its figures by under 1 ps; patterns read back with 0 errors under it at tt,
 * ss_cold, ff_hot and sf_cold.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3 method=trap
+* vntol 1e-4 lets a node near 0 V converge within 0.1 mV in place of 1 uV, so Newton
+* stops sooner. An eight-cycle copy of the patterns deck took 5% fewer iterations at tt
+* and ss_cold, with the same Q, levels within 0.02 mV and edges within 0.5 ps.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3 method=trap vntol=1e-4
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating
@@ -40,6 +43,9 @@ cq14 Q14 0 20f
 cq15 Q15 0 20f
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* Keep the 0.2 ns print step. A 0.5 ns print step, or a largest step of 0.5 or 1 ns,
+* stopped the copy of the patterns deck on a vanishing step in the supply ramp at one
+* or more corners.
 .tran 0.2n {tstop} uic
 
 .control

@@ -11,7 +11,9 @@ ishmarg write cut by reset, read-back of the other words
 * against the project's 1e-4 and gave the same bitline levels within 2 mV.
 * The shunts and trtol 3 are the solver aids of the patterns bench, which stopped
 * on 2.5e-22 s steps without them.
-.option klu reltol=1e-3 rshunt=1e12 trtol=3
+* vntol 1e-4 as in the patterns bench, where it took 5% fewer Newton iterations and
+* moved levels by under 0.02 mV.
+.option klu reltol=1e-3 rshunt=1e12 trtol=3 vntol=1e-4
 
 * supply, macro and Q loads
 * The supply ramps from 0 V and the transient starts without an operating
@@ -38,6 +40,9 @@ cq14 Q14 0 20f
 cq15 Q15 0 20f
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* Keep the 0.2 ns print step. A 0.5 ns print step, or a largest step of 0.5 or 1 ns,
+* stopped the copy of the patterns deck on a vanishing step in the supply ramp at one
+* or more corners.
 .tran 0.2n {tstop} uic
 
 .control

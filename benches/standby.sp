@@ -13,6 +13,8 @@ ishmarg standby current
 * on 2.5e-22 s steps without them.
 * reltol 5e-4: with 1e-3 the run at ff_hot stopped at 0.6 ns on a 2.5e-21 s step at
 * node CLK. At tt both gave the same current within 0.03%.
+* vntol 1e-4 of the other macro benches is left out, because with it the run at
+* ss_cold stopped at 1.21 ns on a vanishing step in the supply ramp.
 .option klu reltol=5e-4 rshunt=1e12 trtol=3
 
 * supply, macro and Q loads

@@ -5,7 +5,9 @@ ishmarg input setup and hold, control, decoder and one column
 .include $ROOT/spice/ishmarg_column.spice
 .include $ROOT/benches/stim/timing.inc
 
-.option klu reltol=1e-3
+* vntol 1e-4 as in the patterns bench, where it took 5% fewer Newton iterations and
+* moved levels by under 0.02 mV.
+.option klu reltol=1e-3 vntol=1e-4
 
 * supply, control, decoder and one column with 16 slices on VREF
 * The supply ramps from 0 V and the cells start from .ic, because the
