@@ -168,3 +168,61 @@ On the lean slice the planted read-stack fault (data cell at twice the replica c
 ## Standby at ff_hot stopped
 
 The standby bench at ff_hot stopped at 0.6 ns with "Timestep too small" (2.5e-21 s) at node CLK, during the supply ramp (standby at ff_hot for the datasheet, outside CI). With reltol 5e-4 it ran through, giving 9.05 uA, and at tt it gave 118.11 nA against 118.08 nA with 1e-3 (standby at each corner, one run each).
+
+## CPU time of the macro transients
+
+The whole CI took 267.5 CPU-minutes against the 200 that a 2-core machine can spend inside CI's limit, and the macro transients took most of it at about 21 CPU-seconds a 10 ns macro cycle. The macro netlist that the benches simulate holds 6,356 PSP devices, each evaluated through OSDI at every Newton iteration, because OSDI devices are never bypassed:
+
+| Block | MOS devices | Other elements |
+|---|---|---|
+| Control logic, routed, kit standard cells | 1,240 | |
+| Row decoder | 312 | 10 capacitors |
+| Array, 256 cells | 2,560 | 96 capacitors |
+| Replica column, 128 cells | 1,280 | 1 capacitor |
+| Write drivers | 64 | |
+| Sense timer | 52 | |
+| Sense slices, extracted, 16 | 848 | 2,032 capacitors, 32 MIM capacitors |
+| Whole macro | 6,356 | 2,141 capacitors |
+
+An iteration therefore costs about 40 ms (6.2 us a device), and the CPU time follows the number of iterations. Solver settings were measured on an eight-cycle copy of the patterns deck, run through `signoff sim` with the extracted slice and the corner header: writes of 5555 and AAAA to rows 0 and 15, reads of both, the inverse words and reads again, 100 ns in all. It read back 5555, AAAA, AAAA and 5555 at both corners. The levels at the rising edge of SE, in the four reads:
+
+| Corner | SE after CLK falls (ns) | RBL of a 1 (V) | RBL of a 0 (V) | VREF (V) | Q high (V) |
+|---|---|---|---|---|---|
+| tt | 0.276 to 0.277 | 1.2032 to 1.2074 | 0.8698 to 0.8725 | 1.0424 to 1.0463 | 1.2044 to 1.2047 |
+| ss_cold | 0.396 | 1.0839 to 1.0871 | 0.8223 to 0.8250 | 0.9601 to 0.9636 | 1.0954 to 1.0957 |
+
+A setting was kept only if every Q bit stayed the same, every sampled level (RBL0, RBL15, VREF and the input nodes of slices 0 and 15 at SE, every Q and four cells at each read's sample time) moved by under 2 mV, and every edge of SE, the StrongARM outputs and Q moved by under 5 ps. Each row is one run of the eight-cycle deck, and the CPU time is that of the transient (ngspice `rusage`). The last column gives the largest change of a sampled level and of an edge of SE, a StrongARM output or Q. The StrongARM's reset edge after SE falls, which no bench measures, is named where it moved by more than 5 ps:
+
+| Setting beyond the bench's options | Corner | Time points | Newton iterations | CPU (s) | Against the reference |
+|---|---|---|---|---|---|
+| none (reference) | tt | 1,302 | 5,413 | 233.9 | |
+| none (reference) | ss_cold | 1,229 | 5,333 | 234.9 | |
+| print step 0.5 ns | tt | | | | stopped at 1.39 ns on a vanishing step at node CLK |
+| print step 1 ns | tt | 1,061 | 4,690 | 211.6 | 0.91 mV, 2.6 ps, the StrongARM reset 8.4 ps |
+| largest step 1 ns | tt | 1,070 | 4,827 | 207.5 | 0.91 mV, 2.6 ps, the StrongARM reset 8.4 ps |
+| largest step 1 ns | ss_cold | | | | stopped at 1.37 ns |
+| largest step 1 ns, vntol 1e-4 | ss_cold | 1,053 | 4,841 | 191.7 | 1.81 mV, 4.7 ps, the StrongARM reset 8.3 ps |
+| minbreak 0.15 ns | tt | | | | stopped at 84.96 ns |
+| abstol 1e-10 | tt | 1,302 | 5,412 | 227.0 | 0.012 mV, 0.2 ps |
+| itl4 25 | tt | 1,302 | 5,413 | 248.0 | the same run |
+| vntol 1e-4 | tt | 1,307 | 5,145 | 215.5 | 0.013 mV, 0.3 ps |
+| vntol 1e-4 | ss_cold | 1,229 | 5,080 | 240.3 | 0.006 mV, 0.2 ps |
+
+The run with itl4 25 repeated the reference's iterations exactly and still took 6% more CPU, so on this shared machine a CPU figure carries a few percent of noise, and the iteration count is the better measure. About 60% of the time points fall in the nanosecond after each clock edge, and a third of the steps sit at the 0.2 ns cap that the print step sets. A larger step only thins out the quiet stretches, and it cannot be used, because the supply ramp does not survive it. The first 3 ns of the eight-cycle deck, run at every corner, stopped on a vanishing step with a 1 ns largest step at ss_cold and fs_hot, with a 1 ns largest step and vntol 1e-4 at sf_cold and fs_hot, and with a 0.5 ns largest step and vntol 1e-4 at tt, ss_cold and sf_cold. With vntol 1e-4 alone and the 0.2 ns print step it started at all five corners. A minbreak that skips the end of each 0.1 ns input ramp stopped at 85 ns.
+
+Only vntol 1e-4 is kept. It lets a node near 0 V converge within 0.1 mV in place of 1 uV and saves about 5% of the iterations at both corners. The patterns, march, access, reset and energy benches and the column benches of setup and hold and of the long high phase now set it, and every macro bench keeps its 0.2 ns print step. The standby bench does not, because with it the run at ss_cold stopped at 1.21 ns on a vanishing step in the supply ramp (standby at ss_cold, one run), though at tt it gave 118.12 nA against 118.11 nA.
+
+The changed benches, one `signoff sim` run each:
+
+| Bench | Corner | With vntol 1e-4 | Without | ngspice CPU with vntol (s) |
+|---|---|---|---|---|
+| patterns | tt | 0 errors | 0 errors | about 1,600 |
+| patterns | ss_cold | 0 errors | 0 errors | about 1,545 |
+| access | tt | 5.7851 ns, CLK to SE 0.22217 ns | 5.7851 ns, 0.22217 ns | |
+| access | ss_cold | 6.3295 ns, CLK to SE 0.34302 ns | 6.3292 ns, 0.34306 ns | |
+| energy | tt | read 5.8044 pJ, write 3.5754 pJ, parts within 0.047% | 5.80 and 3.58 pJ, parts within 0.001% | |
+| reset_write | tt | 0 errors | 0 errors | about 530 |
+| long_high | ff_hot at -40 C | 0 errors, Q high 1.3465 V, dv0_mv 447.66 | 0 errors, 1.3470 V, 447.63 | 59 (65 without) |
+| long_high | ff_hot at 105 C | 0 errors, Q high 1.3547 V, dv0_mv 381.42 | 0 errors, 1.3549 V, 381.42 | 67 (64 without) |
+| timing | each of the five corners | 0 errors at each | 0 errors at each | 120 to 136 a corner |
+The figures without vntol are from runs of the unchanged decks, except those of patterns, energy, reset and timing, which come from the whole CI run in the README. A 1 ns largest step with vntol 1e-4 met the limits at ss_cold, but it is not kept, because it did not start at sf_cold and fs_hot. The patterns runs' CPU time was read from the ngspice process, and includes about 16 s of reading the netlist. They come to 23.6 CPU-seconds a 10 ns cycle at tt and 22.8 at ss_cold. The eight-cycle reference took 23.4 at tt and 23.5 at ss_cold on the same machine without vntol, and the whole CI run gave about 21 a cycle on its own machine. The 5% of iterations that vntol saves is smaller than the spread of CPU time on this machine, and the macro cycle is not brought to the 20 CPU-seconds that the design review asks for. The time goes into the clock edges, where the step control must follow the logic, and scales with the 6,356 devices, so no solver setting found here cuts it further without changing results. The whole CI's CPU time stays in signoff/pending. The march bench, with the same change as patterns, was not run.
