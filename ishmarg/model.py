@@ -41,6 +41,9 @@ START_SHORTFALL = 0.05
 # Drop below the supply from which the input nodes' lag has settled in the capacitance run
 LAG_SETTLED = 0.1
 
+# Largest distance between a read's SE edge and its isolation on the column
+ISOLATION_SPREAD = 1e-9
+
 # Currents below this are taken as this in the leakage fits
 CURRENT_FLOOR = 1e-15
 
@@ -506,18 +509,23 @@ def supply_fits(workdir, header, netlist, fits, supplies, drops):
 def column_terms(path, sense_times):
     """Node difference at isolation, input lag and isolation kick of a read of 1 and of 0 on the column, in V.
 
-    Isolation is the last TAP fall through half the supply before each read's SE edge.
+    Isolation is the TAP fall through half the supply that ends each read's high phase. The timer
+    drives SE beside TAP, so SE can lead that fall by tens of ps; a fall more than
+    ISOLATION_SPREAD from SE either way is not the read's own.
     """
     time, waves = column.read_waves(path, COLUMN_COLUMNS)
     supply = float(np.max(waves["v(vdd)"]))
     falls = column.crossings(time, waves["v(xcol.tap)"], supply / 2, False)
+    rises = column.crossings(time, waves["v(xcol.tap)"], supply / 2, True)
     terms = {}
     for side, sign in (("read1", 1.0), ("read0", -1.0)):
         sense = sense_times[side]
-        before = falls[falls < sense]
-        if before.size == 0:
-            raise ModelError(f"no isolation before SE at {1e9 * sense:.2f} ns")
-        isolate = before[-1]
+        reconnect = rises[rises < sense]
+        start = reconnect[-1] if reconnect.size else time[0]
+        after = falls[falls > start]
+        if after.size == 0 or abs(after[0] - sense) > ISOLATION_SPREAD:
+            raise ModelError(f"no isolation within {1e9 * ISOLATION_SPREAD:g} ns of SE at {1e9 * sense:.2f} ns")
+        isolate = after[0]
 
         def difference(positive, negative, moment):
             return sign * float(np.interp(moment, time, waves[positive]) - np.interp(moment, time, waves[negative]))

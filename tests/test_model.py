@@ -202,6 +202,17 @@ def test_column_terms_split_lag_and_kick(tmp_path):
         assert terms[side]["dv"] == pytest.approx(0.057, abs=1e-6)
 
 
+def test_column_terms_with_se_ahead_of_isolation(tmp_path):
+    # SE 50 ps before TAP falls: the read's own isolation, not the one of the read before
+    path = tmp_path / "window.txt"
+    terms = model.column_terms(path, write_column_waves(path, tap_fall=45.5e-9, sense=45.45e-9))
+    for side in ("read1", "read0"):
+        assert terms[side]["node_dv"] == pytest.approx(0.06, abs=1e-6)
+        assert terms[side]["lag"] == pytest.approx(0.002, abs=1e-6)
+        assert terms[side]["kick"] == pytest.approx(0.0, abs=1e-6)
+        assert terms[side]["dv"] == pytest.approx(0.058, abs=1e-6)
+
+
 def test_column_terms_without_isolation_fail(tmp_path):
     path = tmp_path / "window.txt"
     sense = write_column_waves(path)
