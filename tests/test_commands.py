@@ -84,8 +84,9 @@ def test_logic_runs_the_bench_without_a_corner():
 def test_model_runs_every_corner_and_gathers_the_fits():
     status, output = dry_run("model")
     assert status == 0, output
-    runs = [line for line in output.splitlines() if line.startswith("signoff sim") and " model " in line]
+    runs = [line for line in output.splitlines() if "signoff sim" in line and " model " in line]
     assert len(runs) == 7, output
+    assert all(line.startswith("ISHMARG_MODEL_SUPPLY_RANGE=1 signoff sim") for line in runs), output
     for point in ["--corner tt --at vdd=1.2 --at temp=27", "--corner ss_cold --at vdd=1.08 --at temp=-40",
                   "--corner ff_hot --at vdd=1.32 --at temp=105", "--corner sf_cold --at vdd=1.08 --at temp=-40",
                   "--corner fs_hot --at vdd=1.08 --at temp=105", "--corner ss_cold --at vdd=1.08 --at temp=105",
