@@ -33,7 +33,7 @@ vwblb WBLB 0 0
 
 * sense timer and 16 slices for the precharge and isolation edges
 * The measured slice sits on the held bitlines' own load; the other 15 load the
-* timer's lines and VREF as in the column.
+* timer's lines and VREF as in the column, 14 of them on idle bitlines.
 xtimer CLK RDF PRE_N DONE TAP TAPB SE PREG VDD 0 ishmarg_sense_timer
 xsa RBL VREF TAP TAPB SE PREG DONE Q VDD 0 ishmarg_sa_slice
 crbl RBL 0 140f
@@ -53,8 +53,36 @@ xsa11 RBLX VREF TAP TAPB SE PREG DONE QX11 VDD 0 ishmarg_sa_slice
 xsa12 RBLX VREF TAP TAPB SE PREG DONE QX12 VDD 0 ishmarg_sa_slice
 xsa13 RBLX VREF TAP TAPB SE PREG DONE QX13 VDD 0 ishmarg_sa_slice
 xsa14 RBLX VREF TAP TAPB SE PREG DONE QX14 VDD 0 ishmarg_sa_slice
-xsa15 RBLX VREF TAP TAPB SE PREG DONE QX15 VDD 0 ishmarg_sa_slice
-crblx RBLX 0 187f
+crblx RBLX 0 174.7f
+
+* history slice on a bitline of 16 cells, with its wire and WBL coupling
+* Row 1's cell holds 0 and discharges RBLH in the read at 30 ns. How far RBLH
+* and the slice's input node stand below the supply at the next rising edge is
+* the restore deficit that the model refuses above its bound.
+xsh RBLH VREF TAP TAPB SE PREG DONE QH VDD 0 ishmarg_sa_slice
+crblh RBLH 0 12.48f
+xhist1 WWL1 RWL1 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist0 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist2 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist3 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist4 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist5 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist6 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist7 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist8 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist9 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist10 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist11 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist12 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist13 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist14 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+xhist15 0 0 WBL WBLB RBLH VDD 0 ishmarg_bitcell
+.ic v(xhist1.q)=0 v(xhist1.qb)={vdd}
+.ic v(xhist0.q)=0 v(xhist0.qb)={vdd} v(xhist2.q)=0 v(xhist2.qb)={vdd} v(xhist3.q)=0 v(xhist3.qb)={vdd}
+.ic v(xhist4.q)=0 v(xhist4.qb)={vdd} v(xhist5.q)=0 v(xhist5.qb)={vdd} v(xhist6.q)=0 v(xhist6.qb)={vdd}
+.ic v(xhist7.q)=0 v(xhist7.qb)={vdd} v(xhist8.q)=0 v(xhist8.qb)={vdd} v(xhist9.q)=0 v(xhist9.qb)={vdd}
+.ic v(xhist10.q)=0 v(xhist10.qb)={vdd} v(xhist11.q)=0 v(xhist11.qb)={vdd} v(xhist12.q)=0 v(xhist12.qb)={vdd}
+.ic v(xhist13.q)=0 v(xhist13.qb)={vdd} v(xhist14.q)=0 v(xhist14.qb)={vdd} v(xhist15.q)=0 v(xhist15.qb)={vdd}
 cpre PRE_N 0 21f
 crdf RDF 0 21f
 
@@ -74,12 +102,15 @@ crwl13 RWL13 0 44f
 crwl14 RWL14 0 44f
 crwl15 RWL15 0 44f
 
-.save v(vdd) v(clk) v(rwl1) v(tap) v(preg) i(vrblm) i(vvrefm)
-.tran 0.05n 38n uic
+.save v(vdd) v(clk) v(rwl1) v(tap) v(preg) i(vrblm) i(vvrefm) v(rblh) v(xsh.inp)
+.tran 0.05n 40.3n uic
 
 .control
 run
 let half = vecmax(v(vdd))/2
+
+* Next rising edge, taken before the measure named clk hides the vector
+meas tran next_edge when v(clk)=$&half rise=1 td=39n
 
 * Edges of the read of row 1 at 30 ns, the second read after CE rises
 * Row 1 holds 0, so its cell draws from RBLM while replica row 1 draws from VREFM.
@@ -104,5 +135,21 @@ let release_after_clk1 = release - clk
 echo "window1 = $&window1"
 echo "window0 = $&window0"
 echo "release_after_clk1 = $&release_after_clk1"
+
+* Distance below the supply of RBLH and its input node at the next rising edge
+meas tran bottom min v(rblh) from=30n to=38n
+if next_edge gt 40.3e-9 or next_edge lt 39.9e-9
+  echo "error: no rising edge after the read at 30 ns"
+  quit 1
+end
+meas tran supply_edge find v(vdd) at=$&next_edge
+meas tran rbl_edge find v(rblh) at=$&next_edge
+meas tran input_edge find v(xsh.inp) at=$&next_edge
+let restore_swing = supply_edge - bottom
+let restore_rbl = supply_edge - rbl_edge
+let restore_input = supply_edge - input_edge
+echo "restore_swing = $&restore_swing"
+echo "restore_rbl = $&restore_rbl"
+echo "restore_input = $&restore_input"
 .endc
 .end

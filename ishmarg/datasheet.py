@@ -618,12 +618,19 @@ def model_sweeps(path):
     for label, point in order:
         low = max(SUPPLY_START, point["supply_min"])
         high = min(SUPPLY_STOP, point["supply_max"])
+        supplies, terms, refused = [], [], []
         try:
-            supplies, terms = model.supply_sweep(point, low, high, SUPPLY_STEP)
+            # Leave out the supplies at which the model refuses unrestored nodes
+            for supply in np.round(np.arange(low, high + 1e-9, SUPPLY_STEP), 4):
+                try:
+                    terms.append(model.budget(point, float(supply)))
+                    supplies.append(float(supply))
+                except model.RestoreError:
+                    refused.append(float(supply))
             own = model.budget(point, point["vdd"])
         except model.ModelError as error:
             raise DatasheetError(f"model point {label}: {error}") from error
-        sweeps.append((label, point, supplies, terms, own))
+        sweeps.append((label, point, supplies, terms, own, refused))
     return sweeps
 
 
@@ -635,7 +642,7 @@ def point_label(point):
 def plot_margin(sweeps, limit_mv, path):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 6.4), sharex=True)
     colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
-    for index, (_, point, supplies, terms, _) in enumerate(sweeps):
+    for index, (_, point, supplies, terms, _, _) in enumerate(sweeps):
         color = colors[index % len(colors)]
         upper.plot(supplies, [term["margin_mv"] for term in terms], color=color, label=point_label(point))
         upper.plot([point["vdd"]], [point["column_margin_mv"]], "o", color=color)
@@ -893,7 +900,10 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
         f"sense time, for one read and for a read of every one of the {model.BITS} bits. Each dot is the margin "
         "of the extracted column that the model bench simulated at the point's own supply. The dotted line is "
         f"the limit of the read-margin row ({config.rows[MARGIN_ROW].limit_text()}). Probabilities below "
-        f"{PROBABILITY_FLOOR:.0e} are drawn on the plot's floor.",
+        f"{PROBABILITY_FLOOR:.0e} are drawn on the plot's floor. The model starts every read from nodes at "
+        "the supply, so it gives no figure where a read of 0 leaves RBL or the slice's input node more than "
+        f"{model.RESTORE_BOUND_MV:g} mV below the supply at the next rising edge; the tables mark such "
+        "supplies as not restored.",
         f"![Read margin and failure probability against supply, from the model]({MARGIN_PLOT})",
     ]
     parts.extend(model_tables(sweeps))
@@ -979,16 +989,20 @@ def hottest(standby):
 
 
 def model_tables(sweeps):
-    header = ["VDD"] + [f"{point_label(point)}" for _, point, _, _, _ in sweeps]
+    header = ["VDD"] + [f"{point_label(point)}" for _, point, _, _, _, _ in sweeps]
     margin_lines, read_lines, macro_lines = [], [], []
     for supply in TABLE_SUPPLIES:
         margins, reads, macros = [f"{supply:.2f} V"], [f"{supply:.2f} V"], [f"{supply:.2f} V"]
-        for _, _, supplies, terms, _ in sweeps:
+        for _, _, supplies, terms, _, refused in sweeps:
             matches = [term for value, term in zip(supplies, terms) if abs(value - supply) < 1e-6]
             if matches:
                 margins.append(f"{matches[0]['margin_mv']:.1f} mV")
                 reads.append(probability_text(matches[0]["p_read"]))
                 macros.append(probability_text(matches[0]["p_macro"]))
+            elif any(abs(value - supply) < 1e-6 for value in refused):
+                margins += ["not restored"]
+                reads += ["not restored"]
+                macros += ["not restored"]
             else:
                 margins += ["outside the fit"]
                 reads += ["outside the fit"]
@@ -999,7 +1013,7 @@ def model_tables(sweeps):
     agreement = [[point_label(point), f"{point['vdd']:g} V", f"{own['margin_mv']:.1f} mV",
                   f"{point['column_margin_mv']:.1f} mV",
                   f"{100 * abs(own['margin_mv'] - point['column_margin_mv']) / abs(point['column_margin_mv']):.1f}%",
-                  point["run"]] for _, point, _, _, own in sweeps]
+                  point["run"]] for _, point, _, _, own, _ in sweeps]
     return [
         "Read margin from the model:",
         table(header, margin_lines),

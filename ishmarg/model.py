@@ -47,6 +47,12 @@ ISOLATION_SPREAD = 1e-9
 # Currents below this are taken as this in the leakage fits
 CURRENT_FLOOR = 1e-15
 
+# Largest restore deficit, in mV, at which the model still gives a budget
+# The model starts every read from nodes at the supply. The read-history row allows
+# 2 mV between the sampled difference of a read of 1 after a 0 and after a 1, and a
+# node left that far down after a read of 0 can take all of it from the next read.
+RESTORE_BOUND_MV = 2.0
+
 CELL_COLUMNS = ["i(vread0)", "i(vleak0)", "i(vread1)", "i(vleak1)",
                 "i(vref0on)", "i(vref0off)", "i(vref1on)", "i(vref1off)"]
 READ_FITS = {"read0": "i(vread0)", "replica_on": "i(vref0on)"}
@@ -74,6 +80,10 @@ TERMS = [
 
 class ModelError(Exception):
     """A parameter, fit or run that gives no budget."""
+
+
+class RestoreError(ModelError):
+    """A supply at which the nodes are not restored between reads."""
 
 
 # Read-buffer currents
@@ -196,7 +206,7 @@ def at_supply(point, supply):
     """Window, C(V) tables and input lag of a point, interpolated linearly to a supply inside its fit."""
     check_supply(point, supply)
     supplies = point["fit_supply_v"]
-    window, capacitance, lag = point["window"], point["capacitance"], point["lag"]
+    window, capacitance, lag, restore = point["window"], point["capacitance"], point["lag"], point["restore"]
 
     def scalar(values):
         return float(np.interp(supply, supplies, values))
@@ -208,12 +218,22 @@ def at_supply(point, supply):
         "read1_s": scalar(window["read1_s"]), "read0_s": scalar(window["read0_s"]),
         "rbl_f": table(capacitance["rbl_f"]), "vref_f": table(capacitance["vref_f"]),
         "rbl_lag_s": table(lag["rbl_s"]), "vref_lag_s": table(lag["vref_s"]),
+        "restore_mv": max(scalar(restore["rbl_mv"]), scalar(restore["input_mv"])),
     }
+
+
+def check_restore(fitted, supply):
+    """Refuse a supply at which a read of 0 leaves RBL or its input node short of the supply."""
+    if fitted["restore_mv"] > RESTORE_BOUND_MV:
+        raise RestoreError(f"at {supply:g} V a read of 0 leaves RBL or its input node {fitted['restore_mv']:.2f} mV "
+                         f"below the supply at the next rising edge, more than the {RESTORE_BOUND_MV:g} mV "
+                         "restore deficit within which the model holds; it starts every read from restored nodes")
 
 
 def budget(point, supply):
     """Every term of the read budget of a fitted point at a supply, in mV."""
     fitted = at_supply(point, supply)
+    check_restore(fitted, supply)
     drops = point["capacitance"]["drop_v"]
     rbl, vref = fitted["rbl_f"], fitted["vref_f"]
     fits = point["fits"]
@@ -269,6 +289,7 @@ def budget(point, supply):
         "lag_mv": 1e3 * lag,
         "kick_mv": 1e3 * kick,
         "dv_mv": 1e3 * dv,
+        "restore_mv": fitted["restore_mv"],
     }
     terms["reference_error_mv"] = terms["half_swing_mv"] - terms["leakage_mv"] - terms["node_dv_mv"]
     terms["offset_systematic_mv"] = abs(point["offset_systematic_mv"])
@@ -307,7 +328,7 @@ def check_point(name, point):
         raise ModelError(f"point {name}: no process {point['process']!r}")
     for group, keys in (("fits", [*READ_FITS, *LEAK_FITS]), ("window", ["read1_s", "read0_s"]),
                         ("capacitance", ["drop_v", "rbl_f", "vref_f"]), ("lag", ["rbl_s", "vref_s"]),
-                        ("kick", ["read1_mv", "read0_mv"])):
+                        ("kick", ["read1_mv", "read0_mv"]), ("restore", ["rbl_mv", "input_mv"])):
         if not isinstance(point.get(group), dict):
             raise ModelError(f"point {name} has no {group}")
         missing = [key for key in keys if key not in point[group]]
@@ -321,7 +342,7 @@ def check_point(name, point):
     if abs(supplies[0] - point["supply_min"]) > 1e-9 or abs(supplies[-1] - point["supply_max"]) > 1e-9:
         raise ModelError(f"point {name}: supply_min and supply_max are not the ends of fit_supply_v")
     count = len(supplies)
-    for group, key in (("window", "read1_s"), ("window", "read0_s")):
+    for group, key in (("window", "read1_s"), ("window", "read0_s"), ("restore", "rbl_mv"), ("restore", "input_mv")):
         if not number_list(point[group][key], count):
             raise ModelError(f"point {name}: {group} {key} is not a list of {count} numbers, one a fitted supply")
     for key in ("read1_mv", "read0_mv"):
@@ -467,10 +488,14 @@ def capacitance_fits(workdir, header, netlist, fits, supply, drops):
 
 
 def window_fit(workdir, header, netlist):
-    figures = column.simulate(WINDOW_DECK, ["window1", "window0", "release_after_clk1"], workdir, header, netlist,
-                              label="model")
-    return {"read1_s": figures["window1"], "read0_s": figures["window0"],
-            "release_after_clk_s": figures["release_after_clk1"]}
+    """Evaluation window of a read, and the restore deficit that a read of 0 leaves at the next edge."""
+    names = ["window1", "window0", "release_after_clk1", "restore_swing", "restore_rbl", "restore_input"]
+    figures = column.simulate(WINDOW_DECK, names, workdir, header, netlist, label="model")
+    window = {"read1_s": figures["window1"], "read0_s": figures["window0"],
+              "release_after_clk_s": figures["release_after_clk1"]}
+    restore = {"swing_mv": 1e3 * figures["restore_swing"], "rbl_mv": 1e3 * figures["restore_rbl"],
+               "input_mv": 1e3 * figures["restore_input"]}
+    return window, restore
 
 
 def supply_header(header, supply, folder):
@@ -492,6 +517,7 @@ def supply_fits(workdir, header, netlist, fits, supplies, drops):
     window = {"read1_s": [], "read0_s": [], "release_after_clk_s": []}
     capacitance = {"drop_v": list(map(float, drops)), "rbl_f": [], "vref_f": []}
     lag = {"rbl_s": [], "vref_s": []}
+    restore = {"swing_mv": [], "rbl_mv": [], "input_mv": []}
     for supply in supplies:
         folder = workdir / f"supply_{supply:.2f}V"
         print(f"model: fitting the window, C(V) and lag at {supply:g} V", flush=True)
@@ -501,9 +527,12 @@ def supply_fits(workdir, header, netlist, fits, supplies, drops):
         capacitance["vref_f"].append(vref)
         for key in lag:
             lag[key].append(lags[key])
-        for key, value in window_fit(folder, supplied, netlist).items():
+        times, deficits = window_fit(folder, supplied, netlist)
+        for key, value in times.items():
             window[key].append(value)
-    return window, capacitance, lag
+        for key, value in deficits.items():
+            restore[key].append(value)
+    return window, capacitance, lag, restore
 
 
 def column_terms(path, sense_times):
@@ -569,7 +598,7 @@ def bench(_):
         fits, (cell_min, cell_max) = cell_fits(workdir, header, netlist)
         if supplies[0] < cell_min - 1e-9 or supplies[-1] > cell_max + 1e-9:
             raise ModelError(f"the cell fit covers {cell_min:g} to {cell_max:g} V, not every fitted supply")
-        window, capacitance, lag = supply_fits(workdir, header, netlist, fits, supplies, drops)
+        window, capacitance, lag, restore = supply_fits(workdir, header, netlist, fits, supplies, drops)
 
         # Extracted column, then slice offset and noise at its VREF level
         figures = column.simulate(column.COLUMN_DECK, ["tse1", "tse0", "inp1", "inn1", "inp0", "inn0", "vref_se"],
@@ -589,7 +618,7 @@ def bench(_):
             "column_margin_mv": 0.0,
             "run": "",
             "fit_supply_v": supplies,
-            "fits": fits, "window": window, "capacitance": capacitance, "lag": lag,
+            "fits": fits, "window": window, "capacitance": capacitance, "lag": lag, "restore": restore,
             "kick": {"read1_mv": 1e3 * measured["read1"]["kick"], "read0_mv": 1e3 * measured["read0"]["kick"]},
         }
 
@@ -599,6 +628,12 @@ def bench(_):
                                       point["noise_mv"])
         point["column_dv_mv"] = column_dv
         point["column_margin_mv"] = column_margin
+
+        # Record the fit for make model, even where the model then refuses this supply
+        (workdir / FIT_FILE).write_text(toml_table(f"point.{environment['corner']}", point))
+        own = supplies.index(supply)
+        for key in ("swing_mv", "rbl_mv", "input_mv"):
+            print(f"restore_{key} = {restore[key][own]:.2f}", flush=True)
         terms = budget(point, supply)
         if column_margin == 0:
             raise ModelError("the column margin is exactly zero, so no relative error exists")
@@ -607,13 +642,10 @@ def bench(_):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # Record the fit for make model
-    (workdir / FIT_FILE).write_text(toml_table(f"point.{environment['corner']}", point))
     print_budget(terms, f"model: budget at {environment['corner']}, {supply:g} V, {point['temp']:g} C")
     for name, fit in fits.items():
         quality = fit.get("max_error_pct", fit.get("max_log_error"))
         print(f"fit_{name}_error = {quality:.4g}")
-    own = supplies.index(supply)
     print(f"window_read1_ns = {1e9 * window['read1_s'][own]:.4f}")
     print(f"c_rbl_ff = {1e15 * capacitance['rbl_f'][own][0]:.2f}")
     print(f"c_vref_ff = {1e15 * capacitance['vref_f'][own][0]:.2f}")
@@ -678,6 +710,7 @@ def show_margin(args):
     fitted = ", ".join(f"{supply:g}" for supply in point["fit_supply_v"])
     print_budget(terms, f"Read budget, {args.corner}, {args.vdd:g} V, {args.temp:g} C "
                         f"(model; window, C(V) and lag fitted at {fitted} V, {point['run']})")
+    print(f"  restore deficit after a read of 0: {terms['restore_mv']:.2f} mV, within the {RESTORE_BOUND_MV:g} mV bound")
     print(f"  the isolation kick is the extracted column's at {point['vdd']:g} V, held at every supply")
     print(f"  noise is an estimate from .noise: {point['noise_mv']:.3f} mV; "
           f"offset sigma {point['offset_sigma_mv']:.2f} mV")

@@ -161,9 +161,10 @@ def test_model_section_follows_the_budget(tmp_path, capsys):
     typical = datasheet.model.budget(points["tt_27C"], 1.2)["margin_mv"]
     slow = datasheet.model.budget(points["ss_m40C"], 1.2)["margin_mv"]
     assert table_line(page, "1.20 V", f"{typical:.1f} mV", f"{slow:.1f} mV")
-    # The slow point is fitted from 1.0 V only
-    assert table_line(page, "0.90 V", f"{datasheet.model.budget(points['tt_27C'], 0.9)['margin_mv']:.1f} mV",
-                      "outside the fit")
+    # The slow point is fitted from 1.0 V only, and the typical one leaves its nodes 4 mV down at 0.9 V
+    assert table_line(page, "0.90 V", "not restored", "outside the fit")
+    slow = datasheet.model.budget(points["ss_m40C"], 1.08)["margin_mv"]
+    assert table_line(page, "1.08 V", "not restored", f"{slow:.1f} mV")
     assert "from the error-budget model" in page
 
 

@@ -41,6 +41,7 @@ def column_point(c_rbl=100e-15, c_vref=None, replica_scale=1.0, offset=0.0, sigm
         "capacitance": {"drop_v": drops, "rbl_f": [[c_rbl] * 3] * 2, "vref_f": [[c_vref] * 3] * 2},
         "lag": {"rbl_s": [[0.0] * 3] * 2, "vref_s": [[0.0] * 3] * 2},
         "kick": {"read1_mv": 0.0, "read0_mv": 0.0},
+        "restore": {"swing_mv": [500.0] * 2, "rbl_mv": [0.0] * 2, "input_mv": [0.0] * 2},
     }
 
 
@@ -111,6 +112,7 @@ def test_own_supply_uses_its_own_fit():
     point["capacitance"]["rbl_f"] = [[100e-15] * 3] * 3
     point["capacitance"]["vref_f"] = [[1400e-15] * 3] * 3
     point["lag"] = {"rbl_s": [[0.0] * 3] * 3, "vref_s": [[0.0] * 3] * 3}
+    point["restore"] = {"swing_mv": [500.0] * 3, "rbl_mv": [0.0] * 3, "input_mv": [0.0] * 3}
     assert model.budget(point, SUPPLY)["swing0_mv"] == pytest.approx(500.0, rel=1e-4)
 
 
@@ -242,13 +244,16 @@ def test_supply_header_without_a_supply_fails(tmp_path):
         model.supply_header(header, 0.9, tmp_path / "out")
 
 
-@pytest.mark.parametrize("change", ["short_window", "short_table", "falling_supplies", "range_not_the_ends"])
+@pytest.mark.parametrize("change", ["short_window", "short_table", "falling_supplies", "range_not_the_ends",
+                                    "short_restore"])
 def test_supply_fit_out_of_shape_fails(tmp_path, change):
     point = column_point()
     if change == "short_window":
         point["window"]["read0_s"] = [WINDOW]
     elif change == "short_table":
         point["capacitance"]["rbl_f"] = [[100e-15] * 3]
+    elif change == "short_restore":
+        point["restore"]["input_mv"] = [0.0]
     elif change == "falling_supplies":
         point["fit_supply_v"] = [1.4, 1.0]
     else:
@@ -371,7 +376,8 @@ def test_parameter_file_without_points_fails(tmp_path):
 
 
 @pytest.mark.parametrize("group, key", [("fits", "read0"), ("window", "read1_s"), ("capacitance", "vref_f"),
-                                        ("lag", "rbl_s"), ("kick", "read0_mv")])
+                                        ("lag", "rbl_s"), ("kick", "read0_mv"), ("restore", "rbl_mv"),
+                                        ("restore", "input_mv")])
 def test_parameter_file_missing_a_term_fails(tmp_path, group, key):
     point = column_point()
     del point[group][key]
@@ -404,6 +410,34 @@ def test_unfitted_process_is_an_error():
 def test_supply_outside_the_fit_is_an_error(supply):
     with pytest.raises(model.ModelError, match="outside the fitted supply range"):
         model.budget(column_point(), supply)
+
+
+# Restore deficit
+def test_restore_deficit_within_the_bound_gives_a_budget():
+    point = column_point()
+    point["restore"]["input_mv"] = [model.RESTORE_BOUND_MV] * 2
+    terms = model.budget(point, SUPPLY)
+    assert terms["restore_mv"] == pytest.approx(model.RESTORE_BOUND_MV)
+    assert terms["margin_mv"] == pytest.approx(250.0, rel=1e-4)
+
+
+def test_restore_deficit_is_interpolated_and_refused_above_the_bound():
+    # 10 mV at 1.0 V and none at 1.4 V: 5 mV at 1.2 V and exactly 2 mV at 1.32 V
+    point = column_point()
+    point["restore"]["input_mv"] = [10.0, 0.0]
+    with pytest.raises(model.ModelError, match="5.00 mV below the supply"):
+        model.budget(point, SUPPLY)
+    assert model.budget(point, 1.32)["restore_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_restore_deficit_takes_the_larger_node():
+    point = column_point()
+    point["restore"]["rbl_mv"] = [1.0, 1.0]
+    point["restore"]["input_mv"] = [0.5, 0.5]
+    assert model.budget(point, SUPPLY)["restore_mv"] == pytest.approx(1.0)
+    point["restore"]["rbl_mv"] = [3.0, 3.0]
+    with pytest.raises(model.ModelError, match="3.00 mV"):
+        model.budget(point, SUPPLY)
 
 
 # Command line
@@ -450,3 +484,25 @@ def test_bench_needs_signoff(monkeypatch, capsys):
 def test_collect_fails_on_a_folder_without_fits(tmp_path, capsys):
     assert model.main(["collect", str(tmp_path), "--output", str(tmp_path / "out.toml"), "--run", "tests"]) == 1
     assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("command", [["margin", "--vdd", "1.0"], ["sweep", "--start", "1.0", "--stop", "1.4"]])
+def test_commands_refuse_an_unrestored_supply(tmp_path, capsys, command):
+    # 40 mV left at 1.0 V falls to 2 mV only at 1.38 V
+    point = column_point()
+    point["restore"]["input_mv"] = [40.0, 0.0]
+    path = tmp_path / "parameters.toml"
+    write_points(path, {"tt_27C": point})
+    assert model.main([*command, "--corner", "tt", "--temp", "27", "--parameters", str(path)]) == 1
+    err = capsys.readouterr().err
+    assert "at 1 V a read of 0 leaves RBL or its input node 40.00 mV below the supply" in err
+    assert f"{model.RESTORE_BOUND_MV:g} mV restore deficit" in err
+
+
+def test_margin_command_prints_the_restore_deficit(tmp_path, capsys):
+    point = column_point()
+    point["restore"]["rbl_mv"] = [1.5, 0.5]
+    path = tmp_path / "parameters.toml"
+    write_points(path, {"tt_27C": point})
+    assert model.main(["margin", "--vdd", "1.2", "--corner", "tt", "--temp", "27", "--parameters", str(path)]) == 0
+    assert "restore deficit after a read of 0: 1.00 mV" in capsys.readouterr().out

@@ -72,6 +72,11 @@ vref_s = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
 read1_mv = 0.0
 read0_mv = 0.0
 
+[point.ss_m40C.restore]
+swing_mv = [300.0, 300.0]
+rbl_mv = [0.0, 0.0]
+input_mv = [0.0, 0.0]
+
 [point.tt_27C]
 process = "tt"
 temp = 27.0
@@ -141,3 +146,8 @@ vref_s = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
 [point.tt_27C.kick]
 read1_mv = 0.0
 read0_mv = 0.0
+
+[point.tt_27C.restore]
+swing_mv = [300.0, 300.0]
+rbl_mv = [1.0, 0.0]
+input_mv = [4.0, 0.0]
