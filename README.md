@@ -172,11 +172,13 @@ The parameters come from block benches at the same corner, run by the command be
 |---|---|---|
 | benches/model_cells.sp | a data cell and both replica cells in every state, RBL swept 0 to 1.4 V at each supply from 0.9 to 1.4 V | read current (alpha-power law with a tanh knee) and leakage (subthreshold with drain lowering), fitted over the whole sweep |
 | benches/model_caps.sp | the idle column in the high phase of a read, a constant current drawn from RBL and from VREF | C(V) of RBL and VREF from the slope, every 50 mV down to 0.8 V below the supply, and the delay of the slice's input nodes behind each |
-| benches/model_window.sp | control, decoder, rows 0 and 1, the sense timer and 16 slices | T, the charge that a read takes from precharge release to isolation over its steady current |
-| benches/read_margin.sp | the worst-leakage column with the extracted slice | the isolation kick of a read of 1 and of 0, from the input nodes' difference as TAP falls through half the supply to that at SE |
+| benches/model_window.sp | control, decoder, rows 0 and 1, the sense timer and 16 slices, one of them on a bitline of 16 cells | T, the charge that a read takes from precharge release to isolation over its steady current, and the restore deficit after a read of 0 |
+| benches/read_margin.sp | the worst-leakage column with the extracted slice | the isolation kick of a read of 1 and of 0, from the input nodes' difference as TAP falls through half the supply (the fall that ends the read's high phase, which SE can lead) to that at SE |
 | benches/sa_offset.sp, benches/sa_noise.sp | the nominal slice | systematic offset, and noise with the sampled kT/C |
 
 T, C(V) and the input lag are fitted at 0.9 V, at 1.32 V and at the point's own supply, each supply in a run folder of its own (supply_0.90V and so on), and are interpolated linearly in supply between them. The margin and sweep commands refuse a supply outside the fitted range. Each input node trails its node through the open pass gates, so the model takes the delay times each node's slope at the end of the window off the difference. The isolation kick comes from the column at the point's own supply and is held in mV at every other supply, which the margin command says.
+
+The model starts every read from RBL, VREF and the input nodes at the supply. The window bench checks that premise at each fitted supply on its second slice, whose RBL a cell holding 0 pulls down in the read at 30 ns. The restore deficit is the larger distance of that RBL or of the slice's input node below the supply at the next rising edge. It is interpolated like the other fits, and wherever it exceeds 2 mV the model refuses the supply (the margin, sweep and budget commands and the bench all fail with the deficit and the supply). The bound is the read-history row's own: the sampled difference of a read of 1 after a 0 may differ from that after a 1 by at most 2 mV, and a node that starts a read that far down can take all of it. The deficit at the rising edge is an upper bound, because precharge goes on until it is released after the edge. VREF is not measured on its own. It falls less than RBL in a read of 0 and each slice restores its share of VREF (about 65 fF) with a precharge device of the same size as the one on its RBL (about 70 fF), so RBL's side is the larger. Linear interpolation overstates a deficit that falls steeply with supply, so the model refuses some supplies that would pass if they were fitted.
 
 The same bench prints model_margin_mv, column_margin_mv and margin_error_pct for row model_agreement at the five corners, and for rows model_agreement_ss_hot and model_agreement_ff_cold at the two crossings. Beside them it prints the column's own split of the binding read (column_node_dv_mv on RBL and VREF at isolation, column_lag_mv, column_kick_mv) and the model's node difference and lag, so what the model still misses shows on the nodes. The word line's coupling into RBL at the start of a read is not carried.
 
