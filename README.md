@@ -54,8 +54,8 @@ The project's own rows come from the design review and the crossings.
 | Read margin at ss, 1.08 V, 105 C | at least 30 mV | 35.14 mV | read_margin |
 | Read margin at ff, 1.32 V, -40 C | at least 30 mV | 248.6 mV | read_margin |
 | Reads of a 1 and a 0 with CLK held high 12 ns | 0 errors at ff, 105 C and -40 C | 0 errors at both | long_high (VREF 0.646 V at -40 C) |
-| Model read margin against the extracted column | at most 15% at every corner | tt 2.70, ss_cold 0.98, ff_hot 4.02, sf_cold 2.37, fs_hot 4.84% | model at each corner (make -j 2 model at 4e06428) |
-| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 3.92 and 3.15% | model (make -j 2 model at 4e06428) |
+| Model read margin against the extracted column | at most 15% at every corner | tt 4.28, ss_cold 3.32, ff_hot 7.90, sf_cold 5.01, fs_hot 6.93% | model at each corner (make -j 4 model at f4330ac) |
+| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 8.47 and 4.20% | model (make -j 4 model at f4330ac) |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | logic |
 | Worst setup and hold slack, slow and fast, 5% derate; routing violations | at least 0 ns; 0 | setup 0.0665 ns, hold 0.0378 ns, 0 violations | flow |
 | SE pulses in each measured read | exactly 1 | 1 at every corner | read_margin at each corner |
@@ -127,7 +127,7 @@ These parts are built:
 - the datasheet generator (`make datasheet`)
 - five planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row), a data-cell read stack drawn at twice the replica cells' length (4.4 um) (caught by the read-margin row, and moving the model's read-current fit), WD flip-flops without their reset (caught by the reset test) and an input-pair finger wired to the other input in the layout (caught by LVS)
 
-These parts are not finished, and each is listed in `signoff/pending`: the access and read energy rows miss, the model reads high at 0.9 V where the low phase no longer restores the input nodes, and the whole CI's CPU time on the lean slice is not yet measured.
+These parts are not finished, and each is listed in `signoff/pending`: the access and read energy rows miss, and the whole CI's CPU time on the lean slice is not yet measured.
 
 ## Sense timer
 
@@ -184,15 +184,15 @@ The same bench prints model_margin_mv, column_margin_mv and margin_error_pct for
 
 | Point | Model margin (mV) | Column margin (mV) | Error (%) |
 |---|---|---|---|
-| tt | 117.73 | 114.63 | 2.70 |
-| ss_cold | 79.29 | 78.52 | 0.98 |
-| ff_hot | 130.79 | 125.74 | 4.02 |
-| sf_cold | 100.83 | 98.49 | 2.37 |
-| fs_hot | 64.07 | 61.11 | 4.84 |
-| ss, 1.08 V, 105 C | 36.52 | 35.14 | 3.92 |
-| ff, 1.32 V, -40 C | 256.43 | 248.60 | 3.15 |
+| tt | 114.82 | 110.11 | 4.28 |
+| ss_cold | 77.20 | 74.72 | 3.32 |
+| ff_hot | 130.11 | 120.58 | 7.90 |
+| sf_cold | 99.12 | 94.40 | 5.01 |
+| fs_hot | 60.59 | 56.67 | 6.93 |
+| ss, 1.08 V, 105 C | 34.78 | 32.07 | 8.47 |
+| ff, 1.32 V, -40 C | 253.22 | 243.01 | 4.20 |
 
-These come from `make -j 2 model` at commit 4e06428 on the lean slice with the sense timer, one run a point of 298 to 384 CPU-seconds. `make model` runs the bench at the five corners and at the two crossings, each point a target of its own (model-tt, model-ss_hot and so on), and gathers the fits into ishmarg/model_parameters.toml, which says what made it. The model is still high at 0.9 V (58.08 mV of difference at ss, 0.9 V, -40 C against 43.00 mV on the column), where the low phase leaves the input nodes well below the supply. From that file:
+These come from `make -j 4 model` at commit f4330ac on the lean slice with the stronger timer drivers, one run a point (35.5 CPU-minutes for the seven). `make model` runs the bench at the five corners and at the two crossings, each point a target of its own (model-tt, model-ss_hot and so on), and gathers the fits into ishmarg/model_parameters.toml, which says what made it. The restore deficit after a read of 0 is at most 1.62 mV at every point's own supply (ss_cold) and at 1.32 V. At 0.9 V it is 100.38 mV at ss, -40 C, 24.17 mV at ss, 105 C, 12.07 mV at sf_cold, 7.22 mV at tt and 1.00 mV or less at ff and fs, so the model refuses every supply below 1.08 V at ss, -40 C, 1.065 V at ss, 105 C, 1.05 V at sf and 1.105 V at tt, where the interpolated deficit is above 2 mV (checked on a 5 mV grid). From that file:
 
 ```
 python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105
