@@ -236,8 +236,8 @@ Review of the drawn slice
    * - R9
      - The model's supply sweep reported a healthy margin at 0.9 V, where the column barely reads, because the window and C(V) fitted at the corner's own supply were reused at every supply
      - high
-     - The window, C(V) of RBL and VREF and the input nodes' lag are fitted at 0.9 V, 1.32 V and the point's own supply and interpolated, and the margin and sweep commands refuse any other supply. The lag (a table against drop from the capacitance bench) and the isolation kick (from the extracted column) are terms of the budget. Rows model_agreement_ss_hot and model_agreement_ff_cold hold the crossings.
-     - model at tt 2.70%, ss_cold 0.98%, ff_hot 4.02%, sf_cold 2.37%, fs_hot 4.84%, ss, 1.08 V, 105 C 3.92% (36.52 against 35.14 mV) and ff, 1.32 V, -40 C 3.15% (make -j 2 model at 4e06428, one run a point). At ss, 0.9 V, -40 C the margin command gives 58.08 mV of difference against 43.00 mV on the column (read_margin there, one run, stopped in its offset search), because the low phase leaves the input nodes 43 to 139 mV down at that supply, and signoff/pending lists it.
+     - The window, C(V) of RBL and VREF and the input nodes' lag are fitted at 0.9 V, 1.32 V and the point's own supply and interpolated, and the margin and sweep commands refuse any other supply. The lag (a table against drop from the capacitance bench) and the isolation kick (from the extracted column) are terms of the budget. Rows model_agreement_ss_hot and model_agreement_ff_cold hold the crossings. The window bench also measures how far RBL and the slice's input node stand below the supply at the next rising edge after a read of 0, and the model refuses any supply where that restore deficit is above the read-history row's 2 mV.
+     - model at tt 4.28%, ss_cold 3.32%, ff_hot 7.90%, sf_cold 5.01%, fs_hot 6.93%, ss, 1.08 V, 105 C 8.47% (34.78 against 32.07 mV) and ff, 1.32 V, -40 C 4.20% (make -j 4 model at f4330ac, one run a point). At ss, 0.9 V, -40 C the margin command refuses, because a read of 0 leaves the input node 100.38 mV below the supply there (from the same parameters); the column at that point gave 43.00 mV of difference (read_margin there, one run, stopped in its offset search). The model gives no budget below 1.08 V at ss, -40 C.
    * - R10
      - No sizing or floorplan of a slice that makes its own timing reaches the read energy row (18.02 pJ, 9.91 pJ of it in the slices' own timing gates and wiring)
      - high

@@ -223,3 +223,27 @@ Access at ss_cold is then 5.862 ns on the extracted slice and 5.650 ns on the sc
 The read takes 0.14 pJ more in the timer (1.11 pJ), 0.07 pJ more in the StrongARMs (2.13 pJ) and 0.07 pJ more in the output stage (0.83 pJ).
 
 A 2 um PMOS in the output inverters was about 25 ps faster than the 1.5 um one but was not kept. Their trip point sits above the dip of the winning output, so with 5 mV of input at tt a read of 0 after a 0 pushed Q up to 0.79 V (0.51 V with a 2/0.6 um inverter), against 24 mV with the 1/0.3 um inverters and 28 mV with 1.5/0.45 um (the timer bench above with Q watched through repeated reads, one run each). With the final sizes Q rises by 28 mV in that read of 0 and dips to 1.07 V in a read of 1 after a 1, against 1.14 V before.
+
+## Model refused where the low phase does not restore
+
+The model starts every read from RBL, VREF and the slice's input nodes at the supply. At 0.9 V the low phase does not restore them, so each read starts from the one before, and the model read high there (58.08 mV of difference at ss, 0.9 V, -40 C against 43.00 mV on the column). The model now measures how far the nodes stand down and refuses a supply where that premise fails, rather than carry a history term.
+
+The window bench gives one of its 15 idle slices a bitline of 16 cells with the column's wire and WBL coupling, and row 1's cell holds 0, so that the read at 30 ns discharges it. The restore deficit is the larger distance of that RBL or of the slice's input node below the supply at the next rising edge, at each fitted supply. Wherever its linear interpolation is above 2 mV, the margin, sweep and budget commands and the bench fail with the deficit and the supply. The bound is the read-history row's: a read of 1 after a 0 and after a 1 may differ by at most 2 mV of sampled difference, and a node that starts a read that far down can use all of it. The deficit at the edge overstates what is left when precharge is released, and linear interpolation overstates a deficit that falls steeply with supply, so both errors make the model refuse more, never less. VREF is not measured on its own, because it falls less than RBL in a read of 0 and each slice restores its share (about 65 fF) through a device of the same size as the one on its RBL (about 70 fF).
+
+Each figure below is from one run of the model bench a point (make -j 4 model at commit f4330ac, 35.5 CPU-minutes for the seven points, 10.6 minutes on four cores).
+
+| Point | Deficit at 0.9 V (mV) | Deficit at own supply (mV) | Lowest supply given a budget (V) | Column lag (mV) | Model lag (mV) | Model margin (mV) | Column margin (mV) | Error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.22 | -0.21 | 1.105 | 8.01 | 6.63 | 114.82 | 110.11 | 4.28 |
+| ss_cold | 100.38 | 1.62 | 1.08 | 11.20 | 6.94 | 77.20 | 74.72 | 3.32 |
+| ff_hot | 0.22 | 0.04 | 0.9 | 6.49 | 5.08 | 130.11 | 120.58 | 7.90 |
+| sf_cold | 12.07 | -0.08 | 1.05 | 10.27 | 5.92 | 99.12 | 94.40 | 5.01 |
+| fs_hot | 0.12 | -0.22 | 0.9 | 5.64 | 5.54 | 60.59 | 56.67 | 6.93 |
+| ss, 1.08 V, 105 C | 24.17 | -0.20 | 1.065 | 4.40 | 4.63 | 34.78 | 32.07 | 8.47 |
+| ff, 1.32 V, -40 C | 1.00 | -0.06 | 0.9 | 14.16 | 9.55 | 253.22 | 243.01 | 4.20 |
+
+A negative deficit is a node left above the supply. The lowest supply was found on a 5 mV grid from the committed parameters. At ss, 0.9 V, -40 C the margin command now stops with "at 0.9 V a read of 0 leaves RBL or its input node 100.38 mV below the supply at the next rising edge, more than the 2 mV restore deficit within which the model holds". The bench's own supply is within the bound at every point, closest at ss_cold (0.89 mV on RBL, 1.62 mV on the input node).
+
+The same runs show a fault that the stronger timer drivers had brought in. SE now rises about 40 ps before TAP falls through half the supply (tt), so the column's terms took the TAP fall of the read before, and the bench gave 275.34% at tt (model at tt, one run at commit f4c9237, own supply only). Isolation is now the TAP fall that ends the read's high phase, found within 1 ns of SE on either side. The column's lag is now 0.1 to 4.6 mV above the model's at six of the seven points. SE now rises while the pass gates are still partly on (at tt RBL and the input node both step up about 13 mV with it), and the model's lag, taken on the idle column, does not see that. The errors (3.32 to 8.47%) are on the new timer and are not comparable with those before it.
+
+One idle slice less on the idle bitlines moves the window at tt from 4.5942 to 4.5879 ns. Run in CI's way (own supply only), the bench at tt took 187.6 CPU-seconds against 200.8 before the change (model at tt, one run each, user time of the whole signoff sim, at d3b7cf5 and at f4c9237), so the extra slice and the 2.3 ns longer window run are within the spread between runs. The window deck alone took 58.1 CPU-seconds at ss, 0.9 V, -40 C and 48.6 at ss, 1.08 V, -40 C (ngspice on the deck with the kit's ss models only, one run each).
