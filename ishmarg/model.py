@@ -226,8 +226,8 @@ def check_restore(fitted, supply):
     """Refuse a supply at which a read of 0 leaves RBL or its input node short of the supply."""
     if fitted["restore_mv"] > RESTORE_BOUND_MV:
         raise RestoreError(f"at {supply:g} V a read of 0 leaves RBL or its input node {fitted['restore_mv']:.2f} mV "
-                         f"below the supply at the next rising edge, more than the {RESTORE_BOUND_MV:g} mV "
-                         "restore deficit within which the model holds; it starts every read from restored nodes")
+                           f"below the supply at the next rising edge, more than the {RESTORE_BOUND_MV:g} mV "
+                           "restore deficit within which the model holds; it starts every read from restored nodes")
 
 
 def budget(point, supply):
