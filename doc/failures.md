@@ -306,3 +306,7 @@ A negative deficit is a node left above the supply. The lowest supply was found 
 The same runs show a fault that the stronger timer drivers had brought in. SE now rises about 40 ps before TAP falls through half the supply (tt), so the column's terms took the TAP fall of the read before, and the bench gave 275.34% at tt (model at tt, one run at commit f4c9237, own supply only). Isolation is now the TAP fall that ends the read's high phase, found within 1 ns of SE on either side. The column's lag is now 0.1 to 4.6 mV above the model's at six of the seven points. SE now rises while the pass gates are still partly on (at tt RBL and the input node both step up about 13 mV with it), and the model's lag, taken on the idle column, does not see that. The errors (3.32 to 8.47%) are on the new timer and are not comparable with those before it.
 
 One idle slice less on the idle bitlines moves the window at tt from 4.5942 to 4.5879 ns. Run in CI's way (own supply only), the bench at tt took 187.6 CPU-seconds against 200.8 before the change (model at tt, one run each, user time of the whole signoff sim, at d3b7cf5 and at f4c9237), so the extra slice and the 2.3 ns longer window run are within the spread between runs. The window deck alone took 58.1 CPU-seconds at ss, 0.9 V, -40 C and 48.6 at ss, 1.08 V, -40 C (ngspice on the deck with the kit's ss models only, one run each).
+
+## Sense enable in a write cycle at 0.9 V
+
+At ss, 0.9 V, 27 C the timing bench found a sense-enable pulse at 45.49 ns, in the low phase of the write cycle at 40 ns, after the read at 30 ns, so each later read's pulse was counted one cycle late and the bench stopped (make crossings at commit 2c2923a). The read-margin bench at the same point read correctly with one pulse a read and 5.63 mV of margin. No row holds the timing bench at 0.9 V, which lies below the specification's supply range. The cause was not traced in this change; the likely path is RDF, which comes from a latch open while CLK is high and may not have fallen by the falling edge at that supply. It is listed in signoff/pending.
