@@ -246,8 +246,8 @@ Review of the drawn slice
    * - R11
      - Access stayed over 6 ns whatever was done to the drawn slice's wiring (6.52 ns, 0.73 ns of it from CLK to SE)
      - high
-     - The timer takes CLK from the pin and drives TAP, TAPB and SE in parallel; each slice's tail is gated by its own TAPB
-     - access at ss_cold printing its three parts for a 1 and a 0
+     - The timer takes CLK from the pin and drives TAP, TAPB and SE in parallel; each slice's tail is gated by its own TAPB, and the timer's TAPB driver is sized so that TAPB does not lag SE on the extracted lines
+     - access at ss_cold printing its three parts for a 1 and a 0: 5.862 ns (CLK to SE 0.254, SE to the StrongARM output 0.304, output to Q 0.303 ns for a 1; 5.822 ns for a 0) on the extracted slice in the whole .ci/run of commit 3a2d162, against 6.329 ns before the TAPB driver and tail were widened
    * - R12
      - Long parallel control wires coupled into the deciding nodes, and VREF's bump at isolation was read as its swing
      - medium
@@ -279,7 +279,7 @@ Review of the revised plan: one sense timer
      - CLK to SE of 0.35 ns could not be reached with a round trip to the far end of the lines
      - high
      - Each slice's tail is gated by its own TAPB, so SE is driven in parallel with TAP and TAPB
-     - access at ss_cold printing its three parts, on the schematic and on the extracted slice
+     - access at ss_cold printing its three parts, on the schematic (5.650 ns, one run) and on the extracted slice (CLK to SE 0.254 ns, whole .ci/run of commit 3a2d162)
    * - Q3
      - The energy split did not hold at the slices' gate loads
      - high
@@ -289,9 +289,9 @@ Review of the revised plan: one sense timer
      - An 80 fJ StrongARM, 5 mV of offset and 0.30 ns of regeneration cannot all hold
      - high
      - The StrongARM is sized by the offset row first (pair 20/0.3 um, latch NMOS 4/0.3 um, 4.5 by 3 um input capacitors)
-     - sa_offset at tt, 40 samples: 3.92 mV on the schematic, 4.05 mV on the extracted slice
+     - sa_offset at tt, 40 samples: 3.92 mV on the schematic before the access fix, 4.57 mV on the extracted slice with the wider tail and output inverters (whole .ci/run of commit 3a2d162)
    * - Q5
      - The CPU budget was not met and the change named no cut
      - medium
-     - Each solver setting measured against the gear reference on the access bench; trapezoidal integration with trtol 3 kept
-     - the solver table in the README; the CPU time of each bench and of the whole CI in the README
+     - Each solver setting measured against the gear reference on the access bench, and again on an eight-cycle copy of the patterns deck at tt and ss_cold; trapezoidal integration with trtol 3 kept, no later setting saved more than 5% of the iterations, so none was added. The address-race bench runs with KLU at a 100 ps print step
+     - the solver table in the README and Design failures (CPU time of the macro transients); the CPU time of each bench and of the whole CI in the README: 278 CPU-minutes for the whole .ci/run of commit 3a2d162, still over 200 and listed in signoff/pending

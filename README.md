@@ -26,46 +26,48 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Results
 
-The sense slice is simulated from its extracted layout in every bench that holds it (capacitance only); the sense timer and the other leaf cells come from their xschem schematics, and the control logic's routed netlist is simulated at transistor level in kit standard cells. Unless the Run column says otherwise, a figure comes from the whole `.ci/run` of commit 0e3f70a on a clean clone with an empty HOME (the sense timer and the lean slice, read stack 2.2 um), whose spec check gave the same figure as `signoff sim` runs of the same benches on commit 7dac1ef wherever both ran. That run ended SIGNOFF FAIL only because the read-stack fault stopped the column bench instead of failing its row; the next commits make that bench count a wrong read (Design failures). The whole `.ci/run` of commit 47ad548, which does, gave the same figures and ended SIGNOFF OPEN (open only on the access and read energy rows) with the four planted faults caught, in 44.8 minutes and 267 CPU-minutes on 8 cores. A figure that misses its limit is listed in `signoff/pending`.
+The sense slice is simulated from its extracted layout in every bench that holds it (capacitance only); the sense timer and the other leaf cells come from their xschem schematics, and the control logic's routed netlist is simulated at transistor level in kit standard cells. Unless the Run column says otherwise, a figure comes from the whole `.ci/run` of commit 3a2d162 on a clean clone with an empty HOME. That run ended SIGNOFF PASS for the slice's configuration and SIGNOFF OPEN for the macro's, open only on the read energy row, with the four planted faults of the macro and the layout fault of the slice caught, in 45.9 minutes and 278 CPU-minutes on 8 cores. A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at each corner |
 | Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt |
-| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 4.05 mV (3.92 mV on the schematic) | sa_offset, tt, 40 samples, `signoff run signoff/ishmarg_sa_slice.toml` |
-| Read margin, worst-leakage column | at least 30 mV at every corner | tt 114.63, ss_cold 78.52, ff_hot 125.74, sf_cold 98.49, fs_hot 61.11 mV | read_margin at each corner |
-| Access, CLK to Q | at most 6 ns at ss_cold | 6.329 ns, missed | access, ss_cold |
+| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 4.57 mV | sa_offset, tt, 40 samples, `signoff run signoff/ishmarg_sa_slice.toml` |
+| Read margin, worst-leakage column | at least 30 mV at every corner | tt 110.11, ss_cold 74.72, ff_hot 120.58, sf_cold 94.40, fs_hot 56.67 mV | read_margin at each corner |
+| Access, CLK to Q | at most 6 ns at ss_cold | 5.862 ns | access, ss_cold |
 | Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
-| Standby current of the whole macro | at most 300 nA at tt | 118.08 nA | standby, tt |
-| Read energy per access, 100 MHz | at most 4 pJ at tt | 5.80 pJ, missed (write 3.58 pJ) | energy, tt |
-| Stretch: offset sigma | at most 3 mV | 4.05 mV, missed | sa_offset, tt, 40 samples |
-| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | 6.22 mV | read_margin, ss_cold at 0.9 V and 27 C |
+| Standby current of the whole macro | at most 300 nA at tt | 122.03 nA | standby, tt |
+| Read energy per access, 100 MHz | at most 4 pJ at tt | 6.08 pJ, missed (write 3.58 pJ) | energy, tt |
+| Stretch: offset sigma | at most 3 mV | 4.57 mV, missed | sa_offset, tt, 40 samples |
+| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | 5.63 mV | read_margin, ss_cold at 0.9 V and 27 C |
 
-The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the read of 1 after a 0 and the read of 0 of the sequence 1, 0, 1, 1, 0 with the 15 unselected cells holding the data that leaks most. The larger trip point of the nominal slice searched up and down at that VREF level is subtracted (0.08 to 1.46 mV on the extracted slice), and six times the root sum of squares of the 5 mV typical offset bound and the noise. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, with the sampled kT/C of the input nodes added, since ngspice has no periodic noise analysis: 0.36 to 0.48 mV over the corners.
+Access at ss_cold splits into CLK to SE 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns).
+
+The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the read of 1 after a 0 and the read of 0 of the sequence 1, 0, 1, 1, 0 with the 15 unselected cells holding the data that leaks most. The larger trip point of the nominal slice searched up and down at that VREF level is subtracted, and six times the root sum of squares of the 5 mV typical offset bound and the noise. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, with the sampled kT/C of the input nodes added, since ngspice has no periodic noise analysis: 0.33 to 0.46 mV over the corners.
 
 The project's own rows come from the design review and the crossings.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Other 15 words after a write cut by RST_N | 0 errors | 0 errors | reset_write, tt |
-| Word-line enables low before the first latched address bit moves | at least 0 ns | tt 0.504, ss_cold 0.822, ff_hot 0.353, sf_cold 0.629, fs_hot 0.649 ns | ctrl_race at each corner |
+| Word-line enables low before the first latched address bit moves | at least 0 ns | tt 0.505, ss_cold 0.822, ff_hot 0.353, sf_cold 0.629, fs_hot 0.650 ns | ctrl_race at each corner |
 | Peak of a write word line never selected | at most 100 mV | 0.25 to 0.38 mV | ctrl_race at each corner |
 | Bits read back wrong, every input valid only from 1.0 ns before to 0.3 ns after the rising edge | 0 | 0 at each of the five corners | timing at each corner |
-| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 35.14 mV | read_margin |
-| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 248.6 mV | read_margin |
-| Reads of a 1 and a 0 with CLK held high 12 ns | 0 errors at ff, 105 C and -40 C | 0 errors at both | long_high (VREF 0.646 V at -40 C) |
-| Model read margin against the extracted column | at most 15% at every corner | tt 4.28, ss_cold 3.32, ff_hot 7.90, sf_cold 5.01, fs_hot 6.93% | model at each corner (make -j 4 model at f4330ac) |
-| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 8.47 and 4.20% | model (make -j 4 model at f4330ac) |
+| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 32.07 mV | read_margin |
+| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 243.01 mV | read_margin |
+| Reads of a 1 and a 0 with CLK held high 12 ns | 0 errors at ff, 105 C and -40 C | 0 errors at both | long_high |
+| Model read margin against the extracted column | at most 15% at every corner | tt 4.28, ss_cold 3.32, ff_hot 7.90, sf_cold 5.01, fs_hot 6.93% | model at each corner |
+| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 8.47 and 4.20% | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | logic |
 | Worst setup and hold slack, slow and fast, 5% derate; routing violations | at least 0 ns; 0 | setup 0.0665 ns, hold 0.0378 ns, 0 violations | flow |
 | SE pulses in each measured read | exactly 1 | 1 at every corner | read_margin at each corner |
-| Sense window end before the next rising edge | at least 2 ns | ss_cold 3.344, tt 3.914, ff_hot 4.168, sf_cold 3.663, fs_hot 3.597 ns | read_margin at each corner |
-| Sense window end at ss, 0.9 V, 27 C | at least 2 ns | 2.056 ns | read_margin |
-| Sense window end with RBL equal to VREF | at least 0 ns | 3.350 ns at ss_cold, 3.913 ns at tt | read_margin at each corner |
-| RBL, VREF and input nodes above VDD during evaluation | at most 30 mV | 11.0 to 15.8 mV | read_margin at each corner |
-| Sampled difference of a read of 1 after a 0 against one after a 1 | at most 2 mV at every corner and at the two crossings | 0.02 to 0.71 mV; 1.46 mV at ss, 1.08 V, 105 C; 0.81 mV at ff, 1.32 V, -40 C | read_margin |
+| Sense window end before the next rising edge | at least 2 ns | ss_cold 3.494, tt 3.999, ff_hot 4.231, sf_cold 3.779, fs_hot 3.722 ns | read_margin at each corner |
+| Sense window end at ss, 0.9 V, 27 C | at least 2 ns | 2.357 ns | read_margin |
+| Sense window end with RBL equal to VREF | at least 0 ns | 3.504 ns at ss_cold to 4.219 ns at ff_hot | read_margin at each corner |
+| RBL, VREF and input nodes above VDD during evaluation | at most 30 mV | 11.2 to 15.6 mV | read_margin at each corner |
+| Sampled difference of a read of 1 after a 0 against one after a 1 | at most 2 mV at every corner and at the two crossings | 0.03 to 0.68 mV; 1.37 mV at ss, 1.08 V, 105 C; 0.66 mV at ff, 1.32 V, -40 C | read_margin |
 
-The crossings of the supply and temperature ranges in doc/crossings.md were run on the first drawn slice (`make crossings`, outside CI) and have not been run again on the lean slice.
+The crossings of the supply and temperature ranges are in doc/crossings.md (`make crossings` at commit 2c2923a, outside CI). Every read margin there is at least 30 mV, the lowest 32.07 mV at ss, 1.08 V, 105 C. At ss, 0.9 V, 27 C the timing bench found a sense-enable pulse in a write cycle, which signoff/pending lists.
 
 ### Read energy by part
 
@@ -75,31 +77,33 @@ The energy bench (`python3 -m ishmarg.energy`) runs the macro reading alternatin
 |---|---|
 | Control logic | 1.38 |
 | Decoder and word lines | 0.18 |
-| RBL and VREF charge | 0.45 |
-| StrongARM latches | 2.06 |
-| Sense timer and its lines | 0.97 |
-| Output latches and Q, 20 fF each | 0.76 |
-| Whole read | 5.80 |
+| RBL and VREF charge | 0.44 |
+| StrongARM latches | 2.13 |
+| Sense timer and its lines | 1.11 |
+| Output latches and Q, 20 fF each | 0.83 |
+| Whole read | 6.08 |
+
+The parts add up to the single-supply figure within 0.003% (energy at tt, whole `.ci/run` of commit 3a2d162).
 
 ### Run cost
 
-The whole `.ci/run` of commit 0e3f70a took 42.1 minutes on 8 cores and 264 CPU-minutes (user and system time of the run). That is more than the 200 CPU-minutes that a 2-core machine needs to finish inside CI's limit, so signoff/pending lists it. The wall time of each bench's runs in that run, one ngspice thread each:
+The whole `.ci/run` of commit 3a2d162 took 45.9 minutes on 8 cores and 278 CPU-minutes (user and system time of the run). That is more than the 200 CPU-minutes that a 2-core machine needs to finish inside CI's limit, so signoff/pending lists it. The time of each bench's runs in that run, one ngspice thread each, taken from the first and last file of each run folder:
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
-| patterns | 5 corners | 115.0 (about 23 a corner, 21 CPU-seconds a macro cycle) |
-| march | tt | 34.7 |
-| model | 5 corners | 17.7 |
-| read_margin | 8 points | 16.9 |
-| energy | tt, two runs | 11.8 |
-| timing | 5 corners | 10.4 |
-| reset_write | tt | 8.1 |
-| standby, access | tt, ss_cold | 3.2 and 3.1 |
+| patterns | 5 corners | 120.1 (about 24 a corner, 22 CPU-seconds a macro cycle) |
+| march | tt | 37.5 |
+| model | 5 corners and 2 crossings, own supply only | 22.1 |
+| read_margin | 8 points | 19.5 |
+| energy | tt, two runs | 12.4 |
+| timing | 5 corners | 10.5 |
+| reset_write | tt | 8.7 |
+| ctrl_race | 5 corners | 4.4 |
+| standby, access | tt, ss_cold | 3.9 and 3.2 |
 | long_high | 2 points | 2.0 |
-| hold_snm, sa_offset | 200 and 40 samples | 1.8 and 1.3 |
-| ctrl_race | 5 corners | 15.7 |
+| hold_snm, sa_offset | 200 and 40 samples | 2.0 and 1.4 |
 | flow, logic | | 0.7 and under 0.1 |
-| planted faults | 4 | about 6 of wall time on 8 cores |
+| planted faults | 4 | 7.0 of wall time on 8 cores |
 
 Macro transients use KLU. On the access bench at tt, KLU and the default solver gave the same figures to five digits, in 270 s and 329 s of CPU, on the first slice.
 
@@ -127,7 +131,7 @@ These parts are built:
 - the datasheet generator (`make datasheet`)
 - five planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row), a data-cell read stack drawn at twice the replica cells' length (4.4 um) (caught by the read-margin row, and moving the model's read-current fit), WD flip-flops without their reset (caught by the reset test) and an input-pair finger wired to the other input in the layout (caught by LVS)
 
-These parts are not finished, and each is listed in `signoff/pending`: the access and read energy rows miss, and the whole CI's CPU time on the lean slice is not yet measured.
+These parts are not finished, and each is listed in `signoff/pending`: the read energy row misses, the whole CI takes more than 200 CPU-minutes, and at ss, 0.9 V, 27 C, below the supply range, a write cycle after a read carries a sense-enable pulse.
 
 ## Sense timer
 

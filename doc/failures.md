@@ -212,7 +212,7 @@ The fix is in the timer and in device sizes that fit the drawn rows:
 
 The longer tail fingers make the slice 49.78 um tall. MKP1 and MDBP now share one diffusion strip, so that MQP's third finger fits its row.
 
-Access at ss_cold is then 5.862 ns on the extracted slice and 5.650 ns on the schematic (access at ss_cold, one run each). On the extracted slice CLK to SE takes 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and the parts are 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns). The other figures that the change moves were each run once on the extracted slice:
+Access at ss_cold is then 5.862 ns on the extracted slice and 5.650 ns on the schematic (access at ss_cold, one run each). The whole .ci/run of commit 3a2d162 gave the same 5.862 ns, 4.57 mV of offset sigma, 32.07 mV at ss, 1.08 V, 105 C and 6.08 pJ, and the row is met. On the extracted slice CLK to SE takes 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and the parts are 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns). The other figures that the change moves were each run once on the extracted slice:
 
 | Figure | Before | Now | Run |
 |---|---|---|---|
