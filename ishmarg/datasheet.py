@@ -618,15 +618,9 @@ def model_sweeps(path):
     for label, point in order:
         low = max(SUPPLY_START, point["supply_min"])
         high = min(SUPPLY_STOP, point["supply_max"])
-        supplies, terms, refused = [], [], []
         try:
             # Leave out the supplies at which the model refuses unrestored nodes
-            for supply in np.round(np.arange(low, high + 1e-9, SUPPLY_STEP), 4):
-                try:
-                    terms.append(model.budget(point, float(supply)))
-                    supplies.append(float(supply))
-                except model.RestoreError:
-                    refused.append(float(supply))
+            supplies, terms, refused = model.supply_sweep(point, low, high, SUPPLY_STEP, skip_unrestored=True)
             own = model.budget(point, point["vdd"])
         except model.ModelError as error:
             raise DatasheetError(f"model point {label}: {error}") from error

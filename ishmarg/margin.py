@@ -166,16 +166,22 @@ def worst_window(figures):
     return min(edge for _, edge, _ in figures), max(high for _, _, high in figures)
 
 
+def set_param(text, name, value, source):
+    """Text with its one '.param name=' line set to value."""
+    pattern = re.compile(PARAM.format(name=re.escape(name)), re.MULTILINE | re.IGNORECASE)
+    text, count = pattern.subn(f".param {name}={value:.6g}", text)
+    if count != 1:
+        raise MarginError(f"{source} has {count} lines '.param {name}=', not one")
+    return text
+
+
 def assemble(deck, header, netlist, params=None):
     """Return the text of deck behind the run's header and cells, with params set."""
     lines = Path(deck).read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     body = body.replace("$ROOT", str(ROOT))
     for name, value in (params or {}).items():
-        pattern = re.compile(PARAM.format(name=re.escape(name)), re.MULTILINE | re.IGNORECASE)
-        body, count = pattern.subn(f".param {name}={value:.6g}", body)
-        if count != 1:
-            raise MarginError(f"{deck} has {count} lines '.param {name}=', not one")
+        body = set_param(body, name, value, deck)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 

@@ -500,15 +500,13 @@ def window_fit(workdir, header, netlist):
 
 def supply_header(header, supply, folder):
     """Copy of the run's header with the supply parameter set to supply."""
-    text = Path(header).read_text()
-    lines = text.splitlines()
-    index = [number for number, line in enumerate(lines) if line.replace(" ", "").lower().startswith(".paramvdd=")]
-    if len(index) != 1:
-        raise ModelError(f"{header} has {len(index)} lines '.param vdd=', not one")
-    lines[index[0]] = f".param vdd={supply:g}"
+    try:
+        text = column.set_param(Path(header).read_text(), "vdd", supply, header)
+    except column.MarginError as error:
+        raise ModelError(str(error)) from error
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text if text.endswith("\n") else text + "\n")
     return path
 
 
@@ -591,7 +589,6 @@ def bench(_):
         supplies = sorted({round(value, 4) for value in (*FIT_SUPPLIES, supply)})
     else:
         supplies = [supply]
-    print(f"model: fitting the window and C(V) at {', '.join(f'{value:g}' for value in supplies)} V", flush=True)
 
     try:
         # Block benches
@@ -736,17 +733,29 @@ def show_budget(args):
     return 0
 
 
-def supply_sweep(point, start, stop, step):
-    """Supplies of a grid from start to stop, and the budget of a fitted point at each."""
-    supplies = [float(value) for value in np.round(np.arange(start, stop + 1e-9, step), 4)]
-    return supplies, [budget(point, supply) for supply in supplies]
+def supply_sweep(point, start, stop, step, skip_unrestored=False):
+    """Budgets of a fitted point on a supply grid from start to stop.
+
+    Returns the supplies with a budget, their budgets, and the supplies left out because the
+    nodes are not restored there; without skip_unrestored the first such supply raises.
+    """
+    supplies, budgets, refused = [], [], []
+    for supply in (float(value) for value in np.round(np.arange(start, stop + 1e-9, step), 4)):
+        try:
+            budgets.append(budget(point, supply))
+            supplies.append(supply)
+        except RestoreError:
+            if not skip_unrestored:
+                raise
+            refused.append(supply)
+    return supplies, budgets, refused
 
 
 def sweep(args):
     """Margin and failure probability of one point against supply, as CSV."""
     try:
         point = select_point(load_parameters(args.parameters), args.corner, args.temp)
-        supplies, budgets = supply_sweep(point, args.start, args.stop, args.step)
+        supplies, budgets, _ = supply_sweep(point, args.start, args.stop, args.step)
         print("vdd,margin_mv,dv_mv,p_read,p_macro")
         for supply, terms in zip(supplies, budgets):
             print(f"{supply:g},{terms['margin_mv']:.3f},{terms['dv_mv']:.3f},{terms['p_read']:.4g},"

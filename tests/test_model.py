@@ -194,25 +194,18 @@ def write_column_waves(path, tap_fall=45.5e-9, sense=46e-9):
     return {"read1": sense, "read0": sense + 20e-9}
 
 
-def test_column_terms_split_lag_and_kick(tmp_path):
+# SE 50 ps before TAP falls takes the read's own isolation, not the one of the read before
+@pytest.mark.parametrize("timing, kick, dv", [({}, 0.001, 0.057),
+                                               ({"tap_fall": 45.5e-9, "sense": 45.45e-9}, 0.0, 0.058)],
+                         ids=["se_after_isolation", "se_ahead_of_isolation"])
+def test_column_terms_split_lag_and_kick(tmp_path, timing, kick, dv):
     path = tmp_path / "window.txt"
-    terms = model.column_terms(path, write_column_waves(path))
+    terms = model.column_terms(path, write_column_waves(path, **timing))
     for side in ("read1", "read0"):
         assert terms[side]["node_dv"] == pytest.approx(0.06, abs=1e-6)
         assert terms[side]["lag"] == pytest.approx(0.002, abs=1e-6)
-        assert terms[side]["kick"] == pytest.approx(0.001, abs=1e-6)
-        assert terms[side]["dv"] == pytest.approx(0.057, abs=1e-6)
-
-
-def test_column_terms_with_se_ahead_of_isolation(tmp_path):
-    # SE 50 ps before TAP falls: the read's own isolation, not the one of the read before
-    path = tmp_path / "window.txt"
-    terms = model.column_terms(path, write_column_waves(path, tap_fall=45.5e-9, sense=45.45e-9))
-    for side in ("read1", "read0"):
-        assert terms[side]["node_dv"] == pytest.approx(0.06, abs=1e-6)
-        assert terms[side]["lag"] == pytest.approx(0.002, abs=1e-6)
-        assert terms[side]["kick"] == pytest.approx(0.0, abs=1e-6)
-        assert terms[side]["dv"] == pytest.approx(0.058, abs=1e-6)
+        assert terms[side]["kick"] == pytest.approx(kick, abs=1e-6)
+        assert terms[side]["dv"] == pytest.approx(dv, abs=1e-6)
 
 
 def test_column_terms_without_isolation_fail(tmp_path):
