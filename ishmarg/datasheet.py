@@ -933,6 +933,14 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
         f"The highest hot-corner current is {with_unit(hottest(standby).value, 'nA')} at "
         f"{hottest(standby).key[0]}.",
 
+        "These figures hold for the data that the testbench leaves in the array. It writes 5555 to word 0 "
+        "and AAAA to word 1 before CLK stops. The other fourteen words are never written and keep the states "
+        "that the supply ramp leaves in their cells, which the testbench does not record. The current grows "
+        "with the number of stored zeros. A cell that holds 0 turns on the lower device of its read stack, "
+        "so its read access device and the lower device of its keeper are both off across the whole supply, "
+        "where a cell that holds 1 has only the lower device of its stack off. A macro that holds more zeros "
+        "can therefore draw more than these figures. The testbench has not been run with every word at 0000.",
+
         "## Area and layout",
         area_section(results.runs, slice_results.runs),
         "The sense slice is the one drawn block. It is 6.0 um wide, the column pitch, and is shown turned a "

@@ -36,12 +36,14 @@ The sense slice is simulated from its extracted layout in every bench that holds
 | Read margin, worst-leakage column | at least 30 mV at every corner | tt 110.11, ss_cold 74.72, ff_hot 120.58, sf_cold 94.40, fs_hot 56.67 mV | read_margin at each corner |
 | Access, CLK to Q | at most 6 ns at ss_cold | 5.862 ns | access, ss_cold |
 | Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
-| Standby current of the whole macro | at most 300 nA at tt | 122.03 nA | standby, tt |
+| Standby current of the whole macro | at most 300 nA at tt | 122.03 nA, for the data given below | standby, tt |
 | Read energy per access, 100 MHz | at most 4 pJ at tt | 6.08 pJ, missed (write 3.58 pJ) | energy, tt |
 | Stretch: offset sigma | at most 3 mV | 4.57 mV, missed | sa_offset, tt, 40 samples |
 | Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | 5.63 mV | read_margin, ss_cold at 0.9 V and 27 C |
 
 Access at ss_cold splits into CLK to SE 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns).
+
+The standby figure holds for the data that the standby bench leaves in the array. It writes 5555 to word 0 and AAAA to word 1, and the other fourteen words keep the states that the supply ramp leaves in their cells, which the bench does not record. The current grows with the number of stored zeros, because a cell that holds 0 has two devices off across the whole supply in its read buffer and a cell that holds 1 has one, so a macro that holds more zeros can draw more. The bench has not been run with every word at 0000.
 
 The read margin is the smaller bitline-to-reference difference on the slice's sampled input nodes as SE rises, in the read of 1 after a 0 and the read of 0 of the sequence 1, 0, 1, 1, 0 with the 15 unselected cells holding the data that leaks most. The larger trip point of the nominal slice searched up and down at that VREF level is subtracted, and six times the root sum of squares of the 5 mV typical offset bound and the noise. The noise is an estimate from a .noise analysis of a static copy of the slice at the start of evaluation, with the sampled kT/C of the input nodes added, since ngspice has no periodic noise analysis: 0.33 to 0.46 mV over the corners.
 
@@ -297,7 +299,7 @@ The specification's commands run as written. `CORNER` takes a process (tt, ss, f
 | `make -j 2 model` | the model bench at every corner and the two crossings, two at a time, gathered into ishmarg/model_parameters.toml (about 41 CPU-minutes) |
 | `make budget` | the budget table at every fitted point, from the committed parameters |
 | `python -m ishmarg.model margin --vdd 1.08 --corner ss --temp 105` | each term of the budget, the margin and the failure probability at one point |
-| `make datasheet DATASHEET_RUN="whole .ci/run of commit abc1234"` | runs standby at ff_hot and fs_hot and one read at ss_cold into build/datasheet/, then writes doc/datasheet.md and its plots from the sign-off runs in build/signoff/ and the model's parameters (outside CI; doc/datasheet.md is made from the whole .ci/run of commit 47ad548) |
+| `make datasheet DATASHEET_RUN="whole .ci/run of commit abc1234"` | runs standby at ff_hot and fs_hot and one read at ss_cold into build/datasheet/, then writes doc/datasheet.md and its plots from the sign-off runs in build/signoff/ and the model's parameters (outside CI; doc/datasheet.md is made from the whole .ci/run of commit 3a2d162) |
 
 Other targets run one bench at one point in the same way (`make march`, `make access`, `make standby`, `make energy`, `make read-margin`, `make hold-snm`, `make reset-write`, `make ctrl-race`, `make timing`). `make crossings` runs the read-margin and timing benches at the four supply and temperature crossings of every process and at 0.9 V, slow, 27 C, and writes doc/crossings.md; it is not part of CI.
 
