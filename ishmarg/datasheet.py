@@ -23,7 +23,7 @@ import numpy as np  # noqa: E402
 from ishmarg import margin as column  # noqa: E402
 from ishmarg import model  # noqa: E402
 from ishmarg.inputs import read_input  # noqa: E402
-from ishmarg.stimulus import HOLD_PS, PERIOD_PS, SETUP_PS  # noqa: E402
+from ishmarg.stimulus import ADDRESS_BITS, BENCHES, HOLD_PS, PERIOD_PS, SETUP_PS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "ishmarg.toml"
@@ -933,13 +933,7 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
         f"The highest hot-corner current is {with_unit(hottest(standby).value, 'nA')} at "
         f"{hottest(standby).key[0]}.",
 
-        "These figures hold for the data that the testbench leaves in the array. It writes 5555 to word 0 "
-        "and AAAA to word 1 before CLK stops. The other fourteen words are never written and keep the states "
-        "that the supply ramp leaves in their cells, which the testbench does not record. The current grows "
-        "with the number of stored zeros. A cell that holds 0 turns on the lower device of its read stack, "
-        "so its read access device and the lower device of its keeper are both off across the whole supply, "
-        "where a cell that holds 1 has only the lower device of its stack off. A macro that holds more zeros "
-        "can therefore draw more than these figures. The testbench has not been run with every word at 0000.",
+        standby_data_text(),
 
         "## Area and layout",
         area_section(results.runs, slice_results.runs),
@@ -988,6 +982,23 @@ def shown_path(path):
 
 def hottest(standby):
     return max(standby, key=lambda measurement: measurement.value)
+
+
+def standby_data_text():
+    """The array data behind the standby figures, from the standby bench's own sequence."""
+    bench = BENCHES["standby"]
+    if bench.preset:
+        raise DatasheetError("the standby bench now presets the array; describe its data in the datasheet")
+    writes = [(cycle.address, cycle.word) for cycle in bench.sequence() if cycle.kind == "write"]
+    written = " and ".join(f"{word:04X} to word {address}" for address, word in writes)
+    unwritten = (1 << ADDRESS_BITS) - len({address for address, _ in writes})
+    return (f"These figures hold for the data that the testbench leaves in the array. It writes {written} "
+            f"before CLK stops. The other {unwritten} words are never written and keep the states that the "
+            "supply ramp leaves in their cells, which the testbench does not record. The current grows with the "
+            "number of stored zeros. A cell that holds 0 turns on the lower device of its read stack, so its read "
+            "access device and the lower device of its keeper are both off across the whole supply, where a cell "
+            "that holds 1 has only the lower device of its stack off. A macro that holds more zeros can therefore "
+            "draw more than these figures. The testbench has not been run with every word at 0000.")
 
 
 def model_tables(sweeps):

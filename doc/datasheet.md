@@ -115,7 +115,7 @@ Standby current is the supply current of the whole macro with CLK stopped, low a
 
 The highest hot-corner current is 9425 nA at ff_hot.
 
-These figures hold for the data that the testbench leaves in the array. It writes 5555 to word 0 and AAAA to word 1 before CLK stops. The other fourteen words are never written and keep the states that the supply ramp leaves in their cells, which the testbench does not record. The current grows with the number of stored zeros. A cell that holds 0 turns on the lower device of its read stack, so its read access device and the lower device of its keeper are both off across the whole supply, where a cell that holds 1 has only the lower device of its stack off. A macro that holds more zeros can therefore draw more than these figures. The testbench has not been run with every word at 0000.
+These figures hold for the data that the testbench leaves in the array. It writes 5555 to word 0 and AAAA to word 1 before CLK stops. The other 14 words are never written and keep the states that the supply ramp leaves in their cells, which the testbench does not record. The current grows with the number of stored zeros. A cell that holds 0 turns on the lower device of its read stack, so its read access device and the lower device of its keeper are both off across the whole supply, where a cell that holds 1 has only the lower device of its stack off. A macro that holds more zeros can therefore draw more than these figures. The testbench has not been run with every word at 0000.
 
 ## Area and layout
 
