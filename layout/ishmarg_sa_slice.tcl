@@ -598,8 +598,13 @@ lassign [lrange $devices [expr {$index+2}] [expr {$index+3}]] cap_w cap_l
 set plate_w [expr {$cap_w + 1.2}]
 set plate_h [expr {$cap_l + 1.2}]
 set cap_x [expr {$width/2.0 - $plate_w/2.0}]
-set cap_lo [expr {$stack_y - 0.105 - $plate_h}]
-set cap_hi [expr {$stack_y + 0.105}]
+# The bottom plates are Metal5 wider than 0.39 um, facing each other
+# over more than 1 um, so they keep the 0.24 um that the kit's layout
+# rules ask beside such a line (Metal(n), rule Mn.e), not the 0.21 um
+# minimum space.
+set wide_space 0.24
+set cap_lo [expr {$stack_y - $wide_space/2.0 - $plate_h}]
+set cap_hi [expr {$stack_y + $wide_space/2.0}]
 box values [um $cap_x] [um $cap_lo] [um $cap_x] [um $cap_lo]
 magic::gencell sg13g2::cap_cmim CINP w $cap_w l $cap_l
 box values [um $cap_x] [um $cap_hi] [um $cap_x] [um $cap_hi]
@@ -607,9 +612,11 @@ magic::gencell sg13g2::cap_cmim CINN w $cap_w l $cap_l
 dict set plate_span CINP [list $cap_lo [expr {$cap_lo + $plate_h}]]
 dict set plate_span CINN [list $cap_hi [expr {$cap_hi + $plate_h}]]
 
+# Each island is also wider than 0.39 um and runs more than 1 um along
+# its plate's edge, so it keeps the same space from the plate.
 set plate_in [expr {$cap_x + 0.8}]
-set island_lo [expr {$cap_lo - 0.52}]
-set island_hi [expr {$cap_hi + $plate_h + 0.52}]
+set island_lo [expr {$cap_lo - 0.31 - $wide_space}]
+set island_hi [expr {$cap_hi + $plate_h + 0.31 + $wide_space}]
 if {$island_hi + 0.63 > $height - 0.2} { error "the INN island at $island_hi lies above the slice" }
 foreach {net tab_lo tab_hi island_y rx} [list \
         INP $plate_in [expr {$plate_in+1.64}] $island_lo [riser_x INP] \

@@ -125,13 +125,13 @@ Only the trapezoidal rule with trtol 3 holds every figure within 1 ps, so it is 
 These parts are built:
 
 - the leaf cells as xschem schematics (bitcell, both replica cells, sense slice, sense timer, write driver, predecoder gate and row driver)
-- the sense slice drawn in Magic Tcl, checked by KLayout's DRC and netgen's LVS, and extracted into every bench that holds it
+- the sense slice drawn in Magic Tcl, checked by KLayout's DRC, by its own check of the space beside wide metal and by netgen's LVS, and extracted into every bench that holds it
 - the array, replica column, row decoder, column and macro as SPICE
 - the control logic in SystemVerilog, synthesised by Yosys to kit standard cells, placed and routed by the stock ORFS flow and written out as a SPICE subcircuit from the routed netlist, with its Icarus testbench and reset test
 - a testbench for every transistor row of the specification, the setup and hold bench, the bench that holds a read high for the longest stated time, the crossings of the supply and temperature ranges, and the measurement scripts with their pytest tests
 - the error-budget model in Python, its bench against the extracted column and its fitted parameters
 - the datasheet generator (`make datasheet`)
-- five planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row), a data-cell read stack drawn at twice the replica cells' length (4.4 um) (caught by the read-margin row, and moving the model's read-current fit), WD flip-flops without their reset (caught by the reset test) and an input-pair finger wired to the other input in the layout (caught by LVS)
+- six planted faults: a replica-cell keeper gate on the wrong net (caught by the standby row), a write driver whose second inverter takes WD (caught by the setup and hold row), a data-cell read stack drawn at twice the replica cells' length (4.4 um) (caught by the read-margin row, and moving the model's read-current fit), WD flip-flops without their reset (caught by the reset test), an input-pair finger wired to the other input in the layout (caught by LVS) and the input capacitors' bottom plates drawn 0.21 um apart (caught by the wide-metal space check, in tests/test_layout.py)
 
 These parts are not finished, and each is listed in `signoff/pending`: the read energy row misses, the whole CI takes more than 200 CPU-minutes, and at ss, 0.9 V, 27 C, below the supply range, a write cycle after a read carries a sense-enable pulse.
 
@@ -152,11 +152,11 @@ The timer's own bench (benches/sense_timer.sp, `signoff sim signoff/ishmarg.toml
 
 ## Layout
 
-The sense slice is the one drawn block. `make layout` runs layout/ishmarg_sa_slice.tcl in Magic with the kit's device generators and writes build/layout/ishmarg_sa_slice.gds and the snapshot below (turned a quarter, so the slice reads left to right). The slice is 6.0 um wide, the column pitch, and 49.23 um tall, 295.38 um2 (`signoff run signoff/ishmarg_sa_slice.toml`). TAP, TAPB, SE, PREG, DONE and VREF each cross the whole width on Metal3, and VDD and VSS cross on every Metal1 rail and on shield tracks, so sixteen abutted slices form the sense timer's lines. RBL enters at the top edge and Q leaves at the bottom edge on Metal4. Supply tracks and VSS risers shield VREF from TAP and TAPB, and RBL and VREF from the input nodes. The input pair is sixteen fingers in a common-centroid order with a dummy at each end, the two 4.5 by 3 um MIM input capacitors are stacked over the input stage, and the matched nets are mirrored about the slice's axis. Every port is labelled on metal in the top cell.
+The sense slice is the one drawn block. `make layout` runs layout/ishmarg_sa_slice.tcl in Magic with the kit's device generators and writes build/layout/ishmarg_sa_slice.gds and the snapshot below (turned a quarter, so the slice reads left to right). The slice is 6.0 um wide, the column pitch, and 49.78 um tall, 298.68 um2 (`signoff run signoff/ishmarg_sa_slice.toml`). TAP, TAPB, SE, PREG, DONE and VREF each cross the whole width on Metal3, and VDD and VSS cross on every Metal1 rail and on shield tracks, so sixteen abutted slices form the sense timer's lines. RBL enters at the top edge and Q leaves at the bottom edge on Metal4. Supply tracks and VSS risers shield VREF from TAP and TAPB, and RBL and VREF from the input nodes. The input pair is sixteen fingers in a common-centroid order with a dummy at each end, the two 4.5 by 3 um MIM input capacitors are stacked over the input stage, and the matched nets are mirrored about the slice's axis. Every port is labelled on metal in the top cell.
 
 ![Drawn sense slice](doc/ishmarg_sa_slice.png)
 
-DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extraction keeps capacitance only. The configuration signoff/ishmarg_sa_slice.toml judges DRC, LVS and extraction and holds the offset row on the extracted slice; signoff/ishmarg.toml names the same layout, so every macro and column bench simulates the extracted slice.
+DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extraction keeps capacitance only. The kit's deck, as the sign-off runs it, reports a narrow line closer than 0.24 um to a line wider than 0.39 um over a run of more than 1 um (rule Mn.e of Metal(n)), but not two wide lines that close. `make layout` therefore also runs layout/wide_space.drc, which checks that rule on Metal1 to Metal5 with the values from the kit's deck and stops the build on any pair it finds. The input capacitors' Metal5 bottom plates, and the Metal5 islands that bring their top plates down, keep that 0.24 um from each other. The configuration signoff/ishmarg_sa_slice.toml judges DRC, LVS and extraction and holds the offset row on the extracted slice; signoff/ishmarg.toml names the same layout, so every macro and column bench simulates the extracted slice.
 
 The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (4,726 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,611 um2, synthesised), about 12,330 um2 before the sense timer, the row decoder, the write drivers and wiring between blocks.
 

@@ -310,3 +310,7 @@ One idle slice less on the idle bitlines moves the window at tt from 4.5942 to 4
 ## Sense enable in a write cycle at 0.9 V
 
 At ss, 0.9 V, 27 C the timing bench found a sense-enable pulse at 45.49 ns, in the low phase of the write cycle at 40 ns, after the read at 30 ns, so each later read's pulse was counted one cycle late and the bench stopped (make crossings at commit 2c2923a). A copy of the timing bench that also saved the control's latch gate, run once at that point, gave the cause. The request latches close on the routed clock tree's leaf of latch_open, which fell 0.52 ns after CLK rose (40.07 to 40.59 ns), while the bench turns WE to the opposite level 0.3 ns after the edge (40.4 ns at the pin). The latch took WE's change as it closed and resolved slowly, so WLE_WR ended at 43.3 ns, WLE_RD rose at 43.6 ns and RDF at 44.06 ns, and the timer sensed at the falling edge. The 0.3 ns hold of the datasheet is met at the five corners (input_hold) but not at 0.9 V, which lies below the specification's supply range and has no timing row. The read-margin bench at the same point, whose inputs do not change in the high phase, read correctly with one pulse a read and 5.63 mV of margin. No fix is made in this change; it is listed in signoff/pending.
+
+## Metal5 space beside the input capacitors
+
+The input capacitors' Metal5 bottom plates were stacked 0.21 um apart, and each Metal5 island that brings a top plate down lay 0.21 um from its plate. All of them are wider than 0.39 um and face each other over more than 1 um, where rule Mn.e of Metal(n) asks for 0.24 um, so the slice broke that rule in three places (a KLayout check of commit 63f70b3 outside the sign-off). The sign-off's DRC passed them, because the kit's deck measures the rule from each line to the wide part of its own layer, and in that form reports no pair of two wide lines. The plates and islands now keep 0.24 um, and `make layout` runs layout/wide_space.drc, which checks the rule on Metal1 to Metal5. Moving the capacitors reordered the devices of the extracted netlist, so the offset bench's fixed seeds fall on other devices. Its 40 samples gave 3.90 mV of sigma against 4.57 mV before the move (sa_offset at tt, `signoff run signoff/ishmarg_sa_slice.toml` before and after), a new draw of the mismatch and not a better slice.
