@@ -26,20 +26,20 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Results
 
-The sense slice is simulated from its extracted layout in every bench that holds it (capacitance only); the sense timer and the other leaf cells come from their xschem schematics, and the control logic's routed netlist is simulated at transistor level in kit standard cells. Unless the Run column says otherwise, a figure comes from the whole `.ci/run` of commit 3a2d162 on a clean clone with an empty HOME. That run ended SIGNOFF PASS for the slice's configuration and SIGNOFF OPEN for the macro's, open only on the read energy row, with the four planted faults of the macro and the layout fault of the slice caught, in 45.9 minutes and 278 CPU-minutes on 8 cores. A figure that misses its limit is listed in `signoff/pending`.
+The sense slice is simulated from its extracted layout in every bench that holds it (capacitance only); the sense timer and the other leaf cells come from their xschem schematics, and the control logic's routed netlist is simulated at transistor level in kit standard cells. Unless the Run column says otherwise, a figure comes from the whole `.ci/run` of commit 2feded0 on a clean clone with an empty HOME. That run ended SIGNOFF PASS for the slice's configuration and SIGNOFF OPEN for the macro's, open only on the read energy row, with the four planted faults of the macro and the layout fault of the slice caught, in 58.5 minutes and 362 CPU-minutes on 8 cores. A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at each corner |
 | Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt |
-| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 4.57 mV | sa_offset, tt, 40 samples, `signoff run signoff/ishmarg_sa_slice.toml` |
-| Read margin, worst-leakage column | at least 30 mV at every corner | tt 110.11, ss_cold 74.72, ff_hot 120.58, sf_cold 94.40, fs_hot 56.67 mV | read_margin at each corner |
+| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 3.90 mV | sa_offset, tt, 40 samples, `signoff run signoff/ishmarg_sa_slice.toml` |
+| Read margin, worst-leakage column | at least 30 mV at every corner | tt 110.16, ss_cold 74.76, ff_hot 120.65, sf_cold 94.44, fs_hot 56.71 mV | read_margin at each corner |
 | Access, CLK to Q | at most 6 ns at ss_cold | 5.862 ns | access, ss_cold |
 | Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
-| Standby current of the whole macro | at most 300 nA at tt | 122.03 nA, for the data given below | standby, tt |
+| Standby current of the whole macro | at most 300 nA at tt | 122.04 nA, for the data given below | standby, tt |
 | Read energy per access, 100 MHz | at most 4 pJ at tt | 6.08 pJ, missed (write 3.58 pJ) | energy, tt |
-| Stretch: offset sigma | at most 3 mV | 4.57 mV, missed | sa_offset, tt, 40 samples |
-| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | 5.63 mV | read_margin, ss_cold at 0.9 V and 27 C |
+| Stretch: offset sigma | at most 3 mV | 3.90 mV, missed | sa_offset, tt, 40 samples |
+| Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | 5.65 mV | read_margin, ss_cold at 0.9 V and 27 C |
 
 Access at ss_cold splits into CLK to SE 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns).
 
@@ -55,11 +55,11 @@ The project's own rows come from the design review and the crossings.
 | Word-line enables low before the first latched address bit moves | at least 0 ns | tt 0.505, ss_cold 0.822, ff_hot 0.353, sf_cold 0.629, fs_hot 0.650 ns | ctrl_race at each corner |
 | Peak of a write word line never selected | at most 100 mV | 0.25 to 0.38 mV | ctrl_race at each corner |
 | Bits read back wrong, every input valid only from 1.0 ns before to 0.3 ns after the rising edge | 0 | 0 at each of the five corners | timing at each corner |
-| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 32.07 mV | read_margin |
-| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 243.01 mV | read_margin |
+| Read margin at ss, 1.08 V, 105 C | at least 30 mV | 32.10 mV | read_margin |
+| Read margin at ff, 1.32 V, -40 C | at least 30 mV | 243.12 mV | read_margin |
 | Reads of a 1 and a 0 with CLK held high 12 ns | 0 errors at ff, 105 C and -40 C | 0 errors at both | long_high |
-| Model read margin against the extracted column | at most 15% at every corner | tt 4.28, ss_cold 3.32, ff_hot 7.90, sf_cold 5.01, fs_hot 6.93% | model at each corner |
-| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 8.47 and 4.20% | model |
+| Model read margin against the extracted column | at most 15% at every corner | tt 4.27, ss_cold 3.31, ff_hot 7.89, sf_cold 5.02, fs_hot 6.90% | model at each corner |
+| Model read margin against the column at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C | at most 15% | 8.43 and 4.19% | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | logic |
 | Worst setup and hold slack, slow and fast, 5% derate; routing violations | at least 0 ns; 0 | setup 0.0665 ns, hold 0.0378 ns, 0 violations | flow |
 | SE pulses in each measured read | exactly 1 | 1 at every corner | read_margin at each corner |
@@ -67,7 +67,7 @@ The project's own rows come from the design review and the crossings.
 | Sense window end at ss, 0.9 V, 27 C | at least 2 ns | 2.357 ns | read_margin |
 | Sense window end with RBL equal to VREF | at least 0 ns | 3.504 ns at ss_cold to 4.219 ns at ff_hot | read_margin at each corner |
 | RBL, VREF and input nodes above VDD during evaluation | at most 30 mV | 11.2 to 15.6 mV | read_margin at each corner |
-| Sampled difference of a read of 1 after a 0 against one after a 1 | at most 2 mV at every corner and at the two crossings | 0.03 to 0.68 mV; 1.37 mV at ss, 1.08 V, 105 C; 0.66 mV at ff, 1.32 V, -40 C | read_margin |
+| Sampled difference of a read of 1 after a 0 against one after a 1 | at most 2 mV at every corner and at the two crossings | 0.03 to 0.68 mV; 1.36 mV at ss, 1.08 V, 105 C; 0.67 mV at ff, 1.32 V, -40 C | read_margin |
 
 The crossings of the supply and temperature ranges are in doc/crossings.md (`make crossings` at commit 2c2923a, outside CI). Every read margin there is at least 30 mV, the lowest 32.07 mV at ss, 1.08 V, 105 C. At ss, 0.9 V, 27 C the timing bench found a sense-enable pulse in a write cycle, which signoff/pending lists.
 
@@ -85,11 +85,11 @@ The energy bench (`python3 -m ishmarg.energy`) runs the macro reading alternatin
 | Output latches and Q, 20 fF each | 0.83 |
 | Whole read | 6.08 |
 
-The parts add up to the single-supply figure within 0.003% (energy at tt, whole `.ci/run` of commit 3a2d162).
+The parts add up to the single-supply figure within 0.002% (energy at tt, whole `.ci/run` of commit 2feded0).
 
 ### Run cost
 
-The whole `.ci/run` of commit 3a2d162 took 45.9 minutes on 8 cores and 278 CPU-minutes (user and system time of the run). That is more than the 200 CPU-minutes that a 2-core machine needs to finish inside CI's limit, so signoff/pending lists it. The time of each bench's runs in that run, one ngspice thread each, taken from the first and last file of each run folder:
+The whole `.ci/run` of commit 3a2d162 took 45.9 minutes on 8 cores and 278 CPU-minutes (user and system time of the run). That of commit 2feded0 took 58.5 minutes and 362 CPU-minutes on a slower machine, where the slice's offset bench took 2.46 minutes for its 40 samples on the layout of 3a2d162 and 2.5 minutes on that of 2feded0, against 1.4 minutes in the run of 3a2d162. Both are more than the 200 CPU-minutes that a 2-core machine needs to finish inside CI's limit, so signoff/pending lists it. The time of each bench's runs in the run of 3a2d162, one ngspice thread each, taken from the first and last file of each run folder:
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
@@ -158,7 +158,7 @@ The sense slice is the one drawn block. `make layout` runs layout/ishmarg_sa_sli
 
 DRC is KLayout's IHP deck, LVS is netgen against the xschem netlist, and extraction keeps capacitance only. The kit's deck, as the sign-off runs it, reports a narrow line closer than 0.24 um to a line wider than 0.39 um over a run of more than 1 um (rule Mn.e of Metal(n)), but not two wide lines that close. `make layout` therefore also runs layout/wide_space.drc, which checks that rule on Metal1 to Metal5 with the values from the kit's deck and stops the build on any pair it finds. The input capacitors' Metal5 bottom plates, and the Metal5 islands that bring their top plates down, keep that 0.24 um from each other. The configuration signoff/ishmarg_sa_slice.toml judges DRC, LVS and extraction and holds the offset row on the extracted slice; signoff/ishmarg.toml names the same layout, so every macro and column bench simulates the extracted slice.
 
-The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (4,726 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,611 um2, synthesised), about 12,330 um2 before the sense timer, the row decoder, the write drivers and wiring between blocks.
+The macro's area is estimated from the drawn slice, the cell pitch and the control logic's cell area, since only the slice is drawn: 16 slices (4,779 um2), the array at 6.0 by 2.6 um a cell (3,994 um2), the replica column of eight cells a row (1,997 um2) and the control logic's standard cells (1,611 um2, synthesised), about 12,380 um2 before the sense timer, the row decoder, the write drivers and wiring between blocks.
 
 ## Error-budget model
 
