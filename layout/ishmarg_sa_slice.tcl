@@ -615,8 +615,9 @@ dict set plate_span CINN [list $cap_hi [expr {$cap_hi + $plate_h}]]
 # Each island is also wider than 0.39 um and runs more than 1 um along
 # its plate's edge, so it keeps the same space from the plate.
 set plate_in [expr {$cap_x + 0.8}]
-set island_lo [expr {$cap_lo - 0.31 - $wide_space}]
-set island_hi [expr {$cap_hi + $plate_h + 0.31 + $wide_space}]
+set island_half 0.31
+set island_lo [expr {$cap_lo - $island_half - $wide_space}]
+set island_hi [expr {$cap_hi + $plate_h + $island_half + $wide_space}]
 if {$island_hi + 0.63 > $height - 0.2} { error "the INN island at $island_hi lies above the slice" }
 foreach {net tab_lo tab_hi island_y rx} [list \
         INP $plate_in [expr {$plate_in+1.64}] $island_lo [riser_x INP] \
@@ -627,9 +628,10 @@ foreach {net tab_lo tab_hi island_y rx} [list \
     } else {
         paint_rect metal6 $tab_lo [expr {$cap_hi + $plate_h - 1.6}] $tab_hi [expr {$island_y + 0.63}]
     }
-    paint_rect via5 [expr {$tab_x-0.31}] [expr {$island_y-0.31}] [expr {$tab_x+0.31}] [expr {$island_y+0.31}]
-    paint_rect metal5 [expr {min($tab_x,$rx)-0.31}] [expr {$island_y-0.31}] \
-        [expr {max($tab_x,$rx)+0.31}] [expr {$island_y+0.31}]
+    paint_rect via5 [expr {$tab_x-$island_half}] [expr {$island_y-$island_half}] \
+        [expr {$tab_x+$island_half}] [expr {$island_y+$island_half}]
+    paint_rect metal5 [expr {min($tab_x,$rx)-$island_half}] [expr {$island_y-$island_half}] \
+        [expr {max($tab_x,$rx)+$island_half}] [expr {$island_y+$island_half}]
     via via4 $rx $island_y v h
     dict lappend track_y $net [list ISLAND $island_y]
 }
