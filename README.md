@@ -89,7 +89,7 @@ The parts add up to the single-supply figure within 0.002% (energy at tt, whole 
 
 ### Run cost
 
-The whole `.ci/run` of commit 3a2d162 took 45.9 minutes on 8 cores and 278 CPU-minutes (user and system time of the run). That of commit 2feded0 took 58.5 minutes and 362 CPU-minutes on a slower machine, where the slice's offset bench took 2.46 minutes for its 40 samples on the layout of 3a2d162 and 2.5 minutes on that of 2feded0, against 1.4 minutes in the run of 3a2d162. Both are more than the 200 CPU-minutes that a 2-core machine needs to finish inside CI's limit, so signoff/pending lists it. The time of each bench's runs in the run of 3a2d162, one ngspice thread each, taken from the first and last file of each run folder:
+The whole `.ci/run` of commit 3a2d162 took 45.9 minutes on 8 cores and 278 CPU-minutes (user and system time of the run). That of commit 2feded0 took 58.5 minutes and 362 CPU-minutes on a slower machine. There the slice's offset bench took 2.46 minutes for its 40 samples on the layout of 3a2d162 (`signoff run signoff/ishmarg_sa_slice.toml` at commit 63f70b3, whose layout is that of 3a2d162) and 2.5 minutes on that of 2feded0 (its whole `.ci/run`), against 1.4 minutes in the run of 3a2d162. Both are more than the 200 CPU-minutes that a 2-core machine needs to finish inside CI's limit, so signoff/pending lists it. The time of each bench's runs in the run of 3a2d162, one ngspice thread each, taken from the first and last file of each run folder:
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
