@@ -289,7 +289,7 @@ Review of the revised plan: one sense timer
      - An 80 fJ StrongARM, 5 mV of offset and 0.30 ns of regeneration cannot all hold
      - high
      - The StrongARM is sized by the offset row first (pair 20/0.3 um, latch NMOS 4/0.3 um, 4.5 by 3 um input capacitors)
-     - sa_offset at tt, 40 samples: 3.92 mV on the schematic before the access fix, 4.57 mV on the extracted slice with the wider tail and output inverters (whole .ci/run of commit 3a2d162)
+     - sa_offset at tt, 40 samples: 3.92 mV on the schematic before the access fix, 4.57 mV on the extracted slice with the wider tail and output inverters (whole .ci/run of commit 3a2d162); 3.90 mV, a low draw of the same circuit with its extracted devices reordered by the capacitor move (whole .ci/run of commit 2feded0)
    * - Q5
      - The CPU budget was not met and the change named no cut
      - medium

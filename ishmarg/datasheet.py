@@ -56,6 +56,14 @@ HOT_CORNERS = ("ff_hot", "fs_hot")
 WAVE_CORNER = "ss_cold"
 SLICE_CELL = "ishmarg_sa_slice"
 
+# The offset rows give the sigma of fixed-seed mismatch samples of the extracted slice. The
+# seeds fall on the devices in the order of the extracted netlist, so a layout change that
+# reorders the devices draws the mismatch anew with the circuit unchanged. Each figure here, as
+# the datasheet writes it, is a low draw; the datasheet says so beside it and gives the draw of
+# the same circuit with its devices in their previous order, with the run that made that draw.
+OFFSET_FIGURE = "sa_offset.offset_mv"
+LOW_OFFSET_DRAWS = {"3.904 mV": ("4.57 mV", "whole .ci/run of commit 3a2d162")}
+
 SUPPLY_START, SUPPLY_STOP, SUPPLY_STEP = 0.9, 1.4, 0.01
 TABLE_SUPPLIES = (0.9, 1.0, 1.08, 1.2, 1.32, 1.4)
 PROCESS_ORDER = {name: index for index, name in enumerate(model.PROCESSES)}
@@ -482,8 +490,37 @@ def status_text(value, row, reason=None):
     return text + (", stretch" if row.stretch else "")
 
 
+def low_draw(value, row):
+    """The earlier draw of the same circuit and its run, where the figure is a known low offset draw."""
+    if row.figure != OFFSET_FIGURE:
+        return None
+    return LOW_OFFSET_DRAWS.get(with_unit(value, row.unit))
+
+
+def value_text(value, row):
+    text = with_unit(value, row.unit)
+    return f"{text}, a low draw" if low_draw(value, row) else text
+
+
+def draw_text(results):
+    """One sentence on each known low offset draw among the figures of the runs given."""
+    sentences = {}
+    for result in results:
+        for row_result in result.rows.values():
+            for measurement in row_result.measurements:
+                earlier = low_draw(measurement.value, row_result.row)
+                if earlier is None:
+                    continue
+                figure = with_unit(measurement.value, row_result.row.unit)
+                sentences[figure] = (
+                    f"The offset figure of {figure} is the sigma of {measurement.samples} fixed-seed samples, "
+                    "whose seeds fall on the devices in the order of the extracted netlist. It is a low draw: "
+                    f"the same circuit gave {earlier[0]} with its devices in their previous order ({earlier[1]}).")
+    return " ".join(sentences.values())
+
+
 def figure_cell(measurement, row):
-    text = with_unit(measurement.value, row.unit)
+    text = value_text(measurement.value, row)
     if not row.meets(measurement.value):
         text += f", missed (limit {row.limit_text()})"
     return text
@@ -756,12 +793,12 @@ def results_tables(results, config):
         row = result.row
         if result.worst is not None:
             status = status_text(result.worst.value, row, result.pending)
-            summary_lines.append([row.about, row.limit_text(), with_unit(result.worst.value, row.unit),
+            summary_lines.append([row.about, row.limit_text(), value_text(result.worst.value, row),
                                   point_text(result.worst.key, result.worst.statistic, result.worst.samples),
                                   status])
         elif result.measurements:
             for measurement in result.measurements:
-                summary_lines.append([row.about, row.limit_text(), with_unit(measurement.value, row.unit),
+                summary_lines.append([row.about, row.limit_text(), value_text(measurement.value, row),
                                       point_text(measurement.key, measurement.statistic, measurement.samples),
                                       status_text(measurement.value, row)])
         else:
@@ -967,8 +1004,10 @@ def render(args, results, slice_results, energies, standby, waves_info, sweeps, 
         drawn_note(config),
         every,
         "### Drawn sense slice",
-        f"The slice's own configuration ({os.path.relpath(slice_results.config.path, ROOT)}) judges the offset "
-        "row on the extracted slice alone.",
+        " ".join(filter(None, [
+            f"The slice's own configuration ({os.path.relpath(slice_results.config.path, ROOT)}) judges the "
+            "offset row on the extracted slice alone.",
+            draw_text([results, slice_results])])),
         slice_every,
     ]
     return "\n\n".join(parts) + "\n"

@@ -76,6 +76,25 @@ def test_known_table_gives_known_rows(tmp_path, capsys):
     assert table_line(page, "ishmarg_sa_slice", "703.65 um2", RUN_TEXT)
 
 
+def test_known_low_offset_draw_is_named_beside_its_figure(tmp_path, capsys):
+    folder = tmp_path / "slice_run"
+    shutil.copytree(CASES / "slice_run", folder)
+    table_path = folder / "spec" / "values.csv"
+    table_path.write_text(table_path.read_text().replace("2.9018", "3.9041"))
+    status, page, error = generate(tmp_path, capsys, slice=folder)
+    assert status == 0, error
+    earlier, run = datasheet.LOW_OFFSET_DRAWS["3.904 mV"]
+    assert table_line(page, "Sense-amplifier input offset sigma, untrimmed, extracted slice", "at most 5 mV",
+                      "tt, 1.2 V, 27 C, sigma of 40 samples", "3.904 mV, a low draw", "extracted layout", RUN_TEXT)
+    assert page.count(f"the same circuit gave {earlier} with its devices in their previous order ({run})") == 1
+
+
+def test_other_offset_figure_is_not_called_a_low_draw(tmp_path, capsys):
+    status, page, error = generate(tmp_path, capsys)
+    assert status == 0, error
+    assert "low draw" not in page
+
+
 def test_netlist_names_the_drawn_cell_that_a_bench_holds(tmp_path):
     config = datasheet.load_config(CASES / "ishmarg.toml")
     assert config.holding["access"] == ["ishmarg_sa_slice"]

@@ -32,13 +32,13 @@ The sense slice is simulated from its extracted layout in every bench that holds
 |---|---|---|---|
 | Checkerboard and inverse, 256 bits | 0 errors at every corner | 0 errors at each of the five corners | patterns at each corner |
 | Marching ones, 256 bits | 0 errors at tt | 0 errors | march, tt |
-| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 3.90 mV | sa_offset, tt, 40 samples, `signoff run signoff/ishmarg_sa_slice.toml` |
+| Offset sigma, untrimmed, extracted slice | at most 5 mV at tt | 3.90 mV over 40 samples, a low draw: the same circuit gave 4.57 mV with its devices in their previous order (whole .ci/run of commit 3a2d162) | sa_offset, tt, 40 samples, `signoff run signoff/ishmarg_sa_slice.toml` |
 | Read margin, worst-leakage column | at least 30 mV at every corner | tt 110.16, ss_cold 74.76, ff_hot 120.65, sf_cold 94.44, fs_hot 56.71 mV | read_margin at each corner |
 | Access, CLK to Q | at most 6 ns at ss_cold | 5.862 ns | access, ss_cold |
 | Hold SNM, mean less six sigma, 1.08 V, 105 C | at least 100 mV at each process | tt 367.2, ss_cold 392.0, ff_hot 339.9, sf_cold 377.2, fs_hot 346.7 mV | hold_snm at each corner, 40 samples |
 | Standby current of the whole macro | at most 300 nA at tt | 122.04 nA, for the data given below | standby, tt |
 | Read energy per access, 100 MHz | at most 4 pJ at tt | 6.08 pJ, missed (write 3.58 pJ) | energy, tt |
-| Stretch: offset sigma | at most 3 mV | 3.90 mV, missed | sa_offset, tt, 40 samples |
+| Stretch: offset sigma | at most 3 mV | 3.90 mV, the low draw of the offset row, missed | sa_offset, tt, 40 samples |
 | Stretch: read margin at 0.9 V, 27 C | above 0 mV at ss | 5.65 mV | read_margin, ss_cold at 0.9 V and 27 C |
 
 Access at ss_cold splits into CLK to SE 0.254 ns, SE to the StrongARM output 0.304 ns and that output to Q 0.303 ns for a 1, and 0.255, 0.305 and 0.262 ns for a 0 (5.822 ns).
