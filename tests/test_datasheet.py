@@ -39,10 +39,10 @@ def generate(tmp_path, capsys, **changes):
     return status, page, captured.err
 
 
-def run_with(tmp_path, name, text):
-    """A copy of the known run with one file replaced."""
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "run", folder)
+def run_with(tmp_path, name, text, run="run"):
+    """A copy of a known run (the macro's unless run names another) with one file replaced."""
+    folder = tmp_path / run
+    shutil.copytree(CASES / run, folder)
     (folder / name).write_text(text)
     return folder
 
@@ -77,10 +77,8 @@ def test_known_table_gives_known_rows(tmp_path, capsys):
 
 
 def test_known_low_offset_draw_is_named_beside_its_figure(tmp_path, capsys):
-    folder = tmp_path / "slice_run"
-    shutil.copytree(CASES / "slice_run", folder)
-    table_path = folder / "spec" / "values.csv"
-    table_path.write_text(table_path.read_text().replace("2.9018", "3.9041"))
+    values = (CASES / "slice_run" / "spec" / "values.csv").read_text().replace("2.9018", "3.9041")
+    folder = run_with(tmp_path, "spec/values.csv", values, run="slice_run")
     status, page, error = generate(tmp_path, capsys, slice=folder)
     assert status == 0, error
     earlier, run = datasheet.LOW_OFFSET_DRAWS["3.904 mV"]
